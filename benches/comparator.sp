@@ -7,19 +7,27 @@ cb_comparator window, centre, delay and supply current
 .param en_start  = 1      en_end    = 1      en_at     = 1
 .param sup_start = 1      sup_ramp  = 1n
 .param dip_at    = 1      dip_edge  = 1n     dip_width = 1n     dip_level = 1
-.param ibias     = 10u
 .param span      = 40m
 
+.include cells/cb_bias.spice
+.include cells/cb_softstart.spice
 .include cells/cb_comparator.spice
 .include benches/board.inc
 
 * ---- device under test --------------------------------------------------------
-XDUT  vdda 0 en fb vref ss ibcmp cmp  cb_comparator
+VCMPSUPPLY vdda     vdda_cmp 0
+XDUT       vdda_cmp 0 en fb vref ss ibcmp cmp  cb_comparator
 
-* bias block stand-in
-IBCMP ibcmp 0 {ibias}
+* ---- bias and soft-start --------------------------------------------------------
+XBIAS vdda 0 en ibcmp ibss biasok cb_bias
+XSOFT vdda 0 en biasok ibss ss_internal cb_softstart
 
-* soft-start parked at its end value
+* The beta multiplier also has a state with no current, so its nodes are
+* steered to the running point of the typical corner.
+.nodeset v(xbias.pbias)=2.37        v(xbias.nbias)=0.81
+.nodeset v(xbias.degeneration)=0.11 v(xbias.sense)=3.18
+
+* SS input parked at its end value, the soft-start's own ramp is left unused
 VSS   ss_source 0 {vdd-0.5}
 RSS   ss_source ss 100k
 
@@ -49,7 +57,7 @@ VFB   fb_source 0 PWL(
 RFB   fb_source fb 10k
 
 .control
-save v(fb) v(cmp) v(vdda) v(vref) i(vpina)
+save v(fb) v(cmp) v(vdda) v(vref) i(vcmpsupply)
 tran 2n 45.4u
 
 * A failed meas leaves its vector untouched, so every one starts at -1 and
@@ -134,8 +142,8 @@ if t_upper > 0 and t_lower > 0
 end
 
 * ---- supply current ---------------------------------------------------------------
-meas tran iq_high avg i(vpina) from=0.5u  to=1u
-meas tran iq_low  avg i(vpina) from=44.4u to=44.7u
+meas tran iq_high avg i(vcmpsupply) from=0.5u  to=1u
+meas tran iq_low  avg i(vcmpsupply) from=44.4u to=44.7u
 if iq_high > 0 and iq_low > 0
   let iq_high_ua = 1e6 * iq_high
   let iq_low_ua  = 1e6 * iq_low

@@ -1,6 +1,6 @@
 * loop bench: the converter regulating from its steady state
 
-.param iload=0.03 settle=20u span=12u
+.param iload=0.03 settle=20u span=12u step=1n
 .param en_start=1 en_end=1 en_at=0.1u
 .param sup_start=1 sup_ramp=1n
 .param dip_at=1 dip_edge=1u dip_width=20u dip_level=1.2
@@ -23,7 +23,7 @@ XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 
 .save v(vout) v(sw) v(xdut.gp) v(xdut.gn) v(vddp) v(vdda) v(vref) v(xdut.ss) v(xdut.xcore.fb)
 .save i(vpina) i(vpinp) i(vsenseo)
-.tran 1n {settle+span}
+.tran {step} {settle+span}
 
 .control
 run

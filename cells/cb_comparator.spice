@@ -5,55 +5,76 @@
 .subckt cb_comparator VDDA AGND EN FB REF SS IBCMP CMP
 
 * ---- bias mirror -------------------------------------------------------------
-XMPBIAS   IBCMP     IBCMP     VDDA      VDDA      sg13_hv_pmos w=4u  l=2u  $ 10 uA diode, mirror unit
-XMPTAIL1  tail      IBCMP     VDDA      VDDA      sg13_hv_pmos w=4u  l=2u  $ tail, two units for 20 uA
-XMPTAIL2  tail      IBCMP     VDDA      VDDA      sg13_hv_pmos w=4u  l=2u  $ tail, two units for 20 uA
-XMPSRC1   stage2    IBCMP     VDDA      VDDA      sg13_hv_pmos w=4u  l=2u  $ second stage, two units for 20 uA
-XMPSRC2   stage2    IBCMP     VDDA      VDDA      sg13_hv_pmos w=4u  l=2u  $ second stage, two units for 20 uA
+XMPBIAS   IBCMP      IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ 10 uA diode, mirror unit
+XMPTAIL1  tail       IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ preamplifier tail, two units for 20 uA
+XMPTAIL2  tail       IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ preamplifier tail, two units for 20 uA
+XMPLTAIL1 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ latch tail, three units for 30 uA
+XMPLTAIL2 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ latch tail, three units for 30 uA
+XMPLTAIL3 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ latch tail, three units for 30 uA
+XMPNBIAS  nbias      IBCMP      VDDA       VDDA       sg13_hv_pmos w=1u    l=2u   $ quarter unit, 2.5 uA
+XMNNBIAS  nbias      nbias      AGND       AGND       sg13_hv_nmos w=2u    l=4u   $ reference for the cross-pair tail
+XMNXTAIL  cross_tail nbias      AGND       AGND       sg13_hv_nmos w=12.8u l=4u   $ 6.4 times XMNNBIAS, 16 uA sets the window
 
 * The bias block sinks nothing while EN is low, so the mirror gate is pulled
-* to VDDA to keep the tail and second stage firmly off.
-XMPOFF    IBCMP     EN        VDDA      VDDA      sg13_hv_pmos w=1u  l=0.5u $ switch only
+* to VDDA to keep every tail firmly off.
+XMPOFF    IBCMP      EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ switch only
 
-* ---- input stage --------------------------------------------------------------
-XMPFB1    load_fb   FB        tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
-XMPFB2    load_fb   FB        tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
-XMPREF1   load_ref  REF       tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
-XMPREF2   load_ref  REF       tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+* ---- preamplifier --------------------------------------------------------------
+XMPFB1    pre_fb     FB         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPFB2    pre_fb     FB         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPREF1   pre_ref    REF        tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPREF2   pre_ref    REF        tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
 
 * soft-start clamp and its dummy
-XMPSS1    load_ref  SS        tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ matches the REF input
-XMPSS2    load_ref  SS        tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ matches the REF input
-XMPDUM1   load_fb   VDDA      tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ balances the SS drain load
-XMPDUM2   load_fb   VDDA      tail      tail      sg13_hv_pmos w=40u l=1u ng=4 $ balances the SS drain load
+XMPSS1    pre_ref    SS         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ matches the REF input
+XMPSS2    pre_ref    SS         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ matches the REF input
+XMPDUM1   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ balances the SS drain load
+XMPDUM2   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ balances the SS drain load
 
-* ---- positive-feedback load ------------------------------------------------------
-XMNDFB1   load_fb   load_fb   AGND      AGND      sg13_hv_nmos w=10u  l=5u  $ diode, 100 um2 a side, strong inversion for offset
-XMNDFB2   load_fb   load_fb   AGND      AGND      sg13_hv_nmos w=10u  l=5u  $ diode, 100 um2 a side, strong inversion for offset
-XMNDREF1  load_ref  load_ref  AGND      AGND      sg13_hv_nmos w=10u  l=5u  $ diode, 100 um2 a side, strong inversion for offset
-XMNDREF2  load_ref  load_ref  AGND      AGND      sg13_hv_nmos w=10u  l=5u  $ diode, 100 um2 a side, strong inversion for offset
-XMNXFB1   load_fb   load_ref  AGND      AGND      sg13_hv_nmos w=13.2u l=5u  $ cross, 1.32 times the diode sets the window
-XMNXFB2   load_fb   load_ref  AGND      AGND      sg13_hv_nmos w=13.2u l=5u  $ cross, 1.32 times the diode sets the window
-XMNXREF1  load_ref  load_fb   AGND      AGND      sg13_hv_nmos w=13.2u l=5u  $ cross, 1.32 times the diode sets the window
-XMNXREF2  load_ref  load_fb   AGND      AGND      sg13_hv_nmos w=13.2u l=5u  $ cross, 1.32 times the diode sets the window
+* diode loads
+XMNDFB1   pre_fb     pre_fb     AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
+XMNDFB2   pre_fb     pre_fb     AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
+XMNDREF1  pre_ref    pre_ref    AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
+XMNDREF2  pre_ref    pre_ref    AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
 
-* ---- second stage -------------------------------------------------------------
-XMNGAIN   stage2    load_fb   AGND      AGND      sg13_hv_nmos w=15u l=0.6u $ trips near the crossing of the load nodes
-XMNHOLD   stage2    enb       AGND      AGND      sg13_hv_nmos w=1u  l=0.6u $ parks stage2 low while disabled
+* ---- hysteresis latch -------------------------------------------------------------
+XMPLFB    latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=10u   l=0.5u $ small, keeps the latch nodes light
+XMPLREF   latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=10u   l=0.5u $ small, keeps the latch nodes light
+XMNLDFB   latch_fb   latch_fb   AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
+XMNLDREF  latch_ref  latch_ref  AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
+
+* The cross pair runs from its own tail instead of sitting beside the diodes,
+* so the latch has no dead band before it regenerates and flips within a few
+* nanoseconds of its threshold.
+XMNLXFB   latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=2u    l=0.5u $ cross, small for light latch nodes
+XMNLXREF  latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=2u    l=0.5u $ cross, small for light latch nodes
+
+* ---- output conversion ---------------------------------------------------------
+XMNOFB    mirror     latch_fb   AGND       AGND       sg13_hv_nmos w=0.75u l=1u   $ 0.75 of the latch diode
+XMNOREF   detect     latch_ref  AGND       AGND       sg13_hv_nmos w=0.75u l=1u   $ 0.75 of the latch diode
+XMPMD     mirror     mirror     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ small for a light mirror node
+XMPMO     detect     mirror     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ small for a light mirror node
+XMNHOLD   detect     enb        AGND       AGND       sg13_hv_nmos w=1u    l=0.6u $ parks detect low while disabled
 
 * ---- enable and output ---------------------------------------------------------
-XMPENB    enb       EN        VDDA      VDDA      sg13_hv_pmos w=2u  l=0.5u $ static enable, small
-XMNENB    enb       EN        AGND      AGND      sg13_hv_nmos w=1u  l=0.6u $ static enable, small
-XMPNOR1   nor_mid   enb       VDDA      VDDA      sg13_hv_pmos w=8u  l=0.5u $ series pair, wide for the rising edge
-XMPNOR2   CMP       stage2    nor_mid   VDDA      sg13_hv_pmos w=8u  l=0.5u $ series pair, wide for the rising edge
-XMNNOR1   CMP       enb       AGND      AGND      sg13_hv_nmos w=2u  l=0.6u $ holds CMP low while disabled
-XMNNOR2   CMP       stage2    AGND      AGND      sg13_hv_nmos w=2u  l=0.6u $ falling edge into the next inverter
+XMPENB    enb        EN         VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5u $ static enable, small
+XMNENB    enb        EN         AGND       AGND       sg13_hv_nmos w=1u    l=0.6u $ static enable, small
+XMPNOR1   nor_mid    enb        VDDA       VDDA       sg13_hv_pmos w=3u    l=0.5u $ series pair, light load on detect
+XMPNOR2   nor_out    detect     nor_mid    VDDA       sg13_hv_pmos w=3u    l=0.5u $ series pair, light load on detect
+XMNNOR1   nor_out    enb        AGND       AGND       sg13_hv_nmos w=0.75u l=0.6u $ holds CMP low while disabled
+XMNNOR2   nor_out    detect     AGND       AGND       sg13_hv_nmos w=0.75u l=0.6u $ light load on detect
+XMPINV1   inverted   nor_out    VDDA       VDDA       sg13_hv_pmos w=3u    l=0.5u $ fan-out about 3
+XMNINV1   inverted   nor_out    AGND       AGND       sg13_hv_nmos w=1.5u  l=0.6u $ fan-out about 3
+XMPINV2   CMP        inverted   VDDA       VDDA       sg13_hv_pmos w=10u   l=0.5u $ drives the non-overlap input and wire
+XMNINV2   CMP        inverted   AGND       AGND       sg13_hv_nmos w=5u    l=0.6u $ drives the non-overlap input and wire
 
 * ---- wire loads -------------------------------------------------------------------
-XCWTAIL   tail      AGND      cparasitic c=20f
-XCWFB     load_fb   AGND      cparasitic c=20f
-XCWREF    load_ref  AGND      cparasitic c=20f
-XCWST2    stage2    AGND      cparasitic c=10f
-XCWCMP    CMP       AGND      cparasitic c=20f
+XCWTAIL   tail       AGND       cparasitic c=20f
+XCWFB     pre_fb     AGND       cparasitic c=10f
+XCWREF    pre_ref    AGND       cparasitic c=10f
+XCWLFB    latch_fb   AGND       cparasitic c=5f
+XCWLREF   latch_ref  AGND       cparasitic c=5f
+XCWDET    detect     AGND       cparasitic c=10f
+XCWCMP    CMP        AGND       cparasitic c=20f
 
 .ends cb_comparator

@@ -1,0 +1,126 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review findings and the runs that cover them
+.. ----------------------------------------------------------------------------
+
+=======================
+CINDER-BUCK review table
+=======================
+
+1 Findings
+==========
+
+The plan was reviewed before any circuit existed, by reading and hand calculation, and a second
+reading of the plan added finding 10. Every finding below has its fix in the circuit or in a
+measurement, and a bench or test that shows it. The last column gives the result of that bench in
+the CI run named in the README (schematic, typical corner unless stated). A finding whose covering
+part is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - 1
+     - The injected ramp cannot span the window when Cc (3 pF) and a 60 kohm divider form a
+       180 ns high-pass. At the fast corner the reach falls to 65 mV against a 60 mV window,
+       and the converter slows to 1.3 MHz or stalls.
+     - High
+     - Divider legs of 600 kohm and Cc of 8 pF give tau_c = 2.4 us typical and at least
+       1.1 us fast, so the reach stays above three windows.
+     - reg and eff at three corners (fsw_mhz, fb_ramp_mv), comparator bench (window_mv)
+     - RESULT_1
+   * - 2
+     - The non-overlap latch fed GN itself to the GP side, so both switches conducted
+       (about 2 A), and sensing at VDDP/2 gave only 1.0 to 1.3 ns of dead time.
+     - High
+     - GP = NAND(CMP, NOT GN) and GN = NAND(NOT CMP, GP) on the sensed switch gates, with
+       skewed sense inverters (1.0 V and VDDP - 1.0 V) and about 2 ns of delay in each path.
+     - nonoverlap bench (nonoverlap_dead_rise, nonoverlap_dead_fall, nonoverlap_overlap),
+       eff (dead_time_rise, dead_time_fall, overlap)
+     - RESULT_2
+   * - 3
+     - EN rising into a pre-charged output restarts soft-start from 0 V, CMP is low, and MN
+       pulls the output down with -0.8 to -1.0 A in the inductor.
+     - High
+     - A low-side enable latch holds MN off after every release until the first high-side
+       pulse. il_peak_ma is the largest absolute inductor current.
+     - startup bench from VOUT = 1.2 V and 0.6 V (restart_precharged,
+       restart_precharged_droop)
+     - RESULT_3
+   * - 4
+     - A supply dip or power cycle with EN held high leaves SS charged, and the loop restarts
+       without soft-start (1.9 to 2.4 A, VOUT to 1.35 to 1.55 V).
+     - High
+     - SS is discharged while EN or BIASOK is low. BIASOK also falls when VDDA drops below
+       about 1.9 V, because the beta multiplier alone keeps running at 1.2 V.
+     - startup bench with a 10 us supply ramp and SS at 0.45 V (supply_ramp_restart,
+       supply_ramp_overshoot), and with a dip to 1.2 V for 20 us at 50 mA (supply_dip,
+       supply_dip_overshoot)
+     - RESULT_4
+   * - 5
+     - start_us defined as "within 10 % of final" passes a bias that never starts, and a loop
+       bench that leaves SS at 0 V regulates to nothing.
+     - Medium
+     - start_us is printed only when the current at 40 us is 0.5 to 2 times the designed
+       5 uA and BIASOK is high. Loop benches preset SS and print SS - REF.
+     - bias bench (bias_startup), loop_preset rows. The planted fault of a start-up leg
+       that never fires is not built yet.
+     - RESULT_5
+   * - 6
+     - During the dead time SW swings to VDDP + 0.8 V, and minimum-length devices are not
+       rated for 3.3 V between gate and source.
+     - Medium
+     - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) wherever a gate sees the supply. The
+       eff bench prints the SW extremes and each switch's largest gate-source voltage.
+     - eff (switch_node_stress, sw_min_v, vgs_mp_max_v, vgs_mn_max_v)
+     - RESULT_6
+   * - 7
+     - A 5 mm MP was estimated to leak 2.9 to 7 uA at ff, 125 C and 3.6 V, with 1 to 3 uA
+       more from the last driver stages, against the 5 uA limit.
+     - High
+     - MP's off-current per um is measured on one device for L = 0.5 to 1.0 um before MP is
+       sized.
+     - leakage bench, shutdown bench (shutdown_current)
+     - RESULT_7
+   * - 8
+     - The DC-error budget took 0.3 % for the divider ratio and too little for the
+       comparator, and reached 2.15 % against its 2 % share.
+     - Medium
+     - Divider legs of 600 kohm at w = 2 um, an input pair of at least 80 um2 a side and
+       loads of at least 100 um2.
+     - dc_error_mismatch (10 seeds at typical). The model's DC budget is not built yet.
+     - RESULT_8
+   * - 9
+     - The bias current falls to 0.58 of typical at the slow corner, so SS at 3.3 mV/us
+       reaches REF only at about 340 us and the output settles close to 400 us.
+     - Medium
+     - SS at about 4.5 mV/us typical.
+     - bias bench (ss_rate_mv_us). The model's settle_us is not built yet.
+     - RESULT_9
+   * - 10
+     - The dead-time figure was the smallest over the window, so a cycle with 12 ns passed
+       the 10 ns limit unseen.
+     - Medium
+     - For each edge the figure is the largest dead time where that exceeds 10 ns, and
+       otherwise the smallest, so the locked row holds both bounds on every cycle.
+     - tests/test_measure.py (a long dead time in one cycle, in either position),
+       dead_time_rise and dead_time_fall
+     - RESULT_10
+   * - 11
+     - Found in the comparator's own bench, after the plan: with the cross-coupled load on the
+       input pair, the comparator needed 208 ns past its threshold at 0.05 V/us, and the loop
+       ran at 1.1 MHz with 70 % efficiency at 30 mA.
+     - High
+     - The input pair became a preamplifier of gain about 2 into its 100 um2 diode loads, and
+       the hysteresis moved to a small latch stage whose cross-coupled pair has its own tail.
+       This changes the architecture of the comparator, and costs offset (1.13 % at VOUT,
+       three sigma, against the 0.45 % share). The change has not yet had a review of its
+       own.
+     - comparator bench (comparator_delay, comparator_window), eff at three corners,
+       dc_error_mismatch
+     - RESULT_11

@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# results_table.py   README results table from a sign-off run
+# ----------------------------------------------------------------------------
+"""Writes the README's table of results between its two marker lines, from the values.csv
+that `signoff run` leaves, so that every figure in the table is one that run printed."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ["typical", "slow", "fast"]
+BEGIN = "<!-- results: begin -->"
+END = "<!-- results: end -->"
+
+
+def rows_of(limits):
+    return tomllib.loads(Path(limits).read_text())["spec"]
+
+
+def values_of(path):
+    """{row: {corner: [values]}} from signoff's values.csv."""
+    found = {}
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a signoff values.csv")
+        for line in reader:
+            corner = line["where"].split()[0]
+            found.setdefault(line["row"], {}).setdefault(corner, []).append(float(line["value"]))
+    return found
+
+
+def worst(row, numbers):
+    """The value nearest to failing, or furthest past its limit."""
+    def margin(value):
+        sides = [value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row)
+        return min(sides) if sides else 0.0
+    return min(numbers, key=margin)
+
+
+def limit_text(row):
+    parts = [f"at least {row['min']:g}"] * ("min" in row) + [f"at most {row['max']:g}"] * ("max" in row)
+    return (" and ".join(parts) or "printed") + f" {row.get('unit', '')}".rstrip()
+
+
+def met(row, numbers):
+    return all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"]) for value in numbers)
+
+
+def table(rows, values, run):
+    lines = [f"Figures from {run}, on the schematic.", "",
+             "| Row | Limit | Typical | Slow | Fast | Met |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        measured = values.get(row["name"], {})
+        cells = []
+        for corner in CORNERS:
+            numbers = measured.get(corner)
+            cells.append(f"{worst(row, numbers):.4g}" if numbers else "not run" if corner not in row.get("corners", CORNERS) else "no figure")
+        every = [value for numbers in measured.values() for value in numbers]
+        built = all(measured.get(corner) for corner in row.get("corners", CORNERS))
+        verdict = "stretch, " * bool(row.get("stretch")) + ("yes" if every and built and met(row, every) else "no")
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("values", help="values.csv of a signoff run")
+    parser.add_argument("--limits", default="signoff/cinder_buck.limits.toml")
+    parser.add_argument("--run", required=True, help="words that name the run")
+    parser.add_argument("--readme", default="README.md")
+    args = parser.parse_args(argv)
+    readme = Path(args.readme)
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        print(f"results_table.py: {readme} has no {BEGIN} ... {END} lines", file=sys.stderr)
+        return 1
+    try:
+        body = table(rows_of(args.limits), values_of(args.values), args.run)
+    except (OSError, ValueError, KeyError) as error:
+        print(f"results_table.py: {error}", file=sys.stderr)
+        return 1
+    head, rest = text.split(BEGIN, 1)
+    readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{rest.split(END, 1)[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,115 @@
+# CINDER-BUCK
+
+CINDER-BUCK is a hysteretic synchronous step-down converter macro on IHP SG13G2. It turns a 3.0 to
+3.6 V rail into a 1.2 V core supply for 5 to 50 mA, with an off-chip 2.2 uH inductor and 4.7 uF
+capacitor, for a sensor-node chip that sleeps most of the time and must bring its core rail up
+quickly. Every device is sg13_hv, in hand-written SPICE.
+
+## 1 Design
+
+A continuous-time comparator with built-in hysteresis compares the divided output with a 0.6 V
+reference and drives the power switches directly, so the converter has no clock, no error amplifier
+and no compensation network. An RC network from the switch node (Rr, Cr) injects a ramp through Cc
+into the feedback node, in phase with the inductor current, because the ceramic output capacitor
+gives almost no ripple of its own. Soft-start works on the reference side of the comparator, which
+sees the lower of REF and SS. A cross-coupled NAND latch on the sensed switch gates sets the dead
+times, and a low-side enable latch keeps MN off after every release until the first high-side pulse.
+
+The blocks are connected as follows.
+
+```
+             VDDA                                                        VDDP
+               |                                                           |
+        +------+------+  IBCMP  +---------------+  CMP  +---------------+  GP  +----------+
+   EN --| cb_bias     |-------->| cb_comparator |------>| cb_nonoverlap |----->| cb_power |-- SW --+
+        | beta mult., |         |  FB  REF  SS  |       | NAND latch,   |  GN  | MP, MN   |        |
+        | start-up,   |         +--^----^----^--+   +-->| tapers, LS en.|----->|          |      2.2 uH
+        | supply mon. |            |    |    |      |   +---------------+      +----+-----+        |
+        +--+------+---+            |  VREF   |      |                             |             VOUT
+           |      |  BIASOK -------+---------+------+                            PGND            |
+           |      |                |         |                                                 4.7 uF
+           |      |        +-------+------+  | SS  +--------------+                              |
+           |      |        | cb_divider   |  +-----| cb_softstart |<-- EN, BIASOK               GND
+           |      |        | Rtop, Rbot   |        | IBSS into    |
+           |      |        | Rr, Cr, Cc   |        | cap_cmim     |
+           |      |        +--^-------^---+        +------^-------+
+           |      |          VOUT     SW                  |
+           |      +-------------------- IBSS -------------+
+          AGND
+   cb_core (to be drawn) = cb_bias + cb_divider + cb_comparator
+```
+
+## 2 Results
+
+The table gives every locked row of the specification with its limit and its figure at each
+corner. Typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with the wcs passives; fast is ff,
+3.6 V, 125 C with the bcs passives. Each figure is the worst over the row's loads at that corner.
+The table is written by `tools/results_table.py` from the run it names, and is not edited by hand.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`,
+which `make check` prints.
+
+## 3 Use
+
+Two commands do all the work on a machine that has the tools of section 4.
+
+| Command | What it does |
+|---|---|
+| `make sim` | Runs the whole converter at the typical corner and 30 mA (the eff bench) and prints its figures |
+| `make check` | Runs the tests of the measurement code, then `signoff run signoff/cinder_buck.toml` whole, and prints `signoff/pending` |
+
+`make check` fails unless the last line of the sign-off is SIGNOFF PASS or SIGNOFF OPEN. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list.
+
+## 4 Tools
+
+The project needs these tools, none of which it installs itself except the Python packages and
+make (`.ci/run` installs those).
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: runs the benches at the three corners and holds each figure to the locked limits |
+| ngspice 45 with the kit's OSDI models | Every simulation |
+| IHP SG13G2 kit under `PDK_ROOT` | Device models of sg13_hv MOS, rhigh, rppd and cap_cmim |
+| Python 3 with NumPy | `benches/measure.py` and the tests |
+
+## 5 Blocks
+
+Each block is one subcircuit in `cells/`, with the ports below in this order.
+
+| Block | Ports | Contents |
+|---|---|---|
+| cb_bias | VDDA AGND EN IBCMP IBSS BIASOK | Beta multiplier on rppd, 5 uA reference, start-up leg, supply monitor, BIASOK |
+| cb_divider | VOUT SW FB AGND | 600 kohm + 600 kohm rhigh divider, Rr (rppd), Cr and Cc (cap_cmim) |
+| cb_comparator | VDDA AGND EN FB REF SS IBCMP CMP | PMOS input pair with SS clamp, cross-coupled positive-feedback load, output stage |
+| cb_softstart | VDDA AGND EN BIASOK IBSS SS | 52 nA into 11.4 pF, discharged while EN or BIASOK is low |
+| cb_nonoverlap | VDDP PGND EN BIASOK CMP GP GN | NAND latch on the sensed gates, tapered drivers, low-side enable latch |
+| cb_power | VDDP PGND SW GP GN | MP 6 mm at L = 0.5 um, MN 3 mm at L = 0.6 um |
+| cb_core | VDDA AGND EN VOUT SW REF SS IBSS BIASOK CMP | cb_bias, cb_divider and cb_comparator |
+| cinder_buck | VDDA VDDP AGND PGND EN VREF VOUT SW | The macro |
+
+## 6 Testbenches
+
+Every bench includes `benches/board.inc`, the board: the supply feeds VDDP through 50 mohm with
+10 uF and VDDA through 10 ohm with 100 nF, VREF is 0.6 V through 10 kohm, EN has a 10 ns edge
+through 1 kohm, and the inductor (0.1 ohm DCR, 829 ohm across it for the AC loss) and the output
+capacitor (10 mohm ESR) feed a resistive load. The loop benches start in regulation, with VOUT,
+SW, the ripple node and SS preset, and settle for 20 us before they measure.
+
+| Bench | Deck | Figures |
+|---|---|---|
+| reg, eff | `benches/loop.sp` with `benches/measure.py loop` | vout_error_pct, ripple_mv, fsw_mhz, period_spread_pct, efficiency_pct, iq_controller_ua, dead_rise_ns, dead_fall_ns, fb_ramp_mv, ss_ref_v, SW extremes, switch gate-source maxima |
+| startup | `benches/startup.sp` | il_peak_ma, vout_droop_mv, vout_highest_v in the 60 us after a release |
+| shutdown | `benches/shutdown.sp` | ivdd_ua, from a transient with EN low |
+| bias | `benches/bias.sp` | start_us after EN and after a supply ramp, ss_rate_mv_us |
+| comparator | `benches/comparator.sp` | window_mv, centre_mv, delay_ns |
+| nonoverlap | `benches/nonoverlap.sp` with `benches/measure.py switching` | dead times and overlap into cb_power and a real SW node |
+| leakage | `benches/leakage.sp` | MP off-current per um at L = 0.5, 0.6, 0.8 and 1.0 um |
+
+Each dead-time figure is the smallest dead time of that edge over the window, unless the largest
+exceeds 10 ns, in which case it is the largest. The design review and its covering runs are in
+`doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
