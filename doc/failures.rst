@@ -134,3 +134,11 @@ The following failures were met in the loop benches.
        one switch on, the switch drove the full current into it.
      - SW is preset to VOUT as well, so the operating point has no voltage across the
        inductor and its current starts at 0 A.
+   * - Loop transients stopped on "timestep too small" at a comparator edge (5 mA typical at
+       22.5 us, 30 mA slow at 12.5 us, and within 1 us with a 2 ns step limit).
+     - The failures fell on the latch's regeneration, with about 90 mA in the switches, and the
+       step was cut to 1e-21 s. More Newton iterations did not help. Looser charge or relative
+       tolerances did, so the 1 pA default current tolerance could not be met there.
+     - The benches run with gear, reltol 1e-4, abstol 1 nA, vntol 10 uV and 1 Tohm from every
+       node to ground. Every reproducer met, including 2 ns and 4 ns step limits at the three
+       corners, then ran to its end.
