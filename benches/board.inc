@@ -12,14 +12,19 @@ VSUPPLY  supply  0  PWL(0 {sup_start*vdd} {sup_ramp} {vdd} {dip_at} {vdd} {dip_a
 +                       {dip_at+dip_edge+dip_width} {dip_level} {dip_at+2*dip_edge+dip_width} {vdd})
 
 * power pin, 50 mohm and 10 uF
+* Every capacitor carries 0.5 nH of ESL, as a real MLCC does. Without it the large capacitors
+* leave ngspice's matrix ill-conditioned at the tiny steps of a comparator edge, and the
+* transient stops on its timestep.
 RSUPPLYP supply  vddp_board 50m
 CDECAPP  vddp_board decap_esr 10u
-RDECAPP  decap_esr 0 10m
+RDECAPP  decap_esr decap_esl 10m
+LDECAPP  decap_esl 0 0.5n
 VPINP    vddp_board vddp 0
 
 * analog pin, 10 ohm and 100 nF
 RSUPPLYA supply  vdda_board 10
-CDECAPA  vdda_board 0 100n
+CDECAPA  vdda_board decapa_esl 100n
+LDECAPA  decapa_esl 0 0.5n
 VPINA    vdda_board vdda 0
 
 * reference, 0.6 V through 10 kohm
@@ -39,6 +44,7 @@ RDCR     ly  vout 0.1
 
 * output capacitor, 4.7 uF with 10 mohm ESR, and the load
 COUT     vout cout_esr 4.7u
-RESR     cout_esr 0 10m
+RESR     cout_esr cout_esl 10m
+LESL     cout_esl 0 0.5n
 VSENSEO  vout vload 0
 RLOAD    vload 0 {1.2/iload}

@@ -136,9 +136,11 @@ The following failures were met in the loop benches.
        inductor and its current starts at 0 A.
    * - Loop transients stopped on "timestep too small" at a comparator edge (5 mA typical at
        22.5 us, 30 mA slow at 12.5 us, and within 1 us with a 2 ns step limit).
-     - The failures fell on the latch's regeneration, with about 90 mA in the switches, and the
-       step was cut to 1e-21 s. More Newton iterations did not help. Looser charge or relative
-       tolerances did, so the 1 pA default current tolerance could not be met there.
-     - The benches run with gear, reltol 1e-4, abstol 1 nA, vntol 10 uV and 1 Tohm from every
-       node to ground. Every reproducer met, including 2 ns and 4 ns step limits at the three
-       corners, then ran to its end.
+     - Every failure fell on a flip of the comparator's latch, where the step is cut short.
+       At such steps the 10 uF and 4.7 uF board capacitors, with nothing but milliohms in
+       series, dominate the matrix, which becomes ill-conditioned, and the step was cut on to
+       1e-21 s. More Newton iterations did not help, and looser tolerances only moved the
+       failure to another edge.
+     - Each board capacitor carries 0.5 nH of ESL, as a real MLCC does. All three reproducers
+       then ran to their end with the earlier tolerances. The benches also keep gear,
+       reltol 1e-4, abstol 1 nA, vntol 10 uV and 1 Tohm from every node to ground as margin.
