@@ -138,7 +138,7 @@ The following failures were met in the loop benches.
        22.5 us, 30 mA slow at 12.5 us, and within 1 us with a 2 ns step limit).
      - Every failure fell on a flip of the comparator's latch, where the step is cut short.
        At such steps the 10 uF and 4.7 uF board capacitors, with nothing but milliohms in
-       series, dominate the matrix, which becomes ill-conditioned, and the step was cut on to
+       series, most likely leave the matrix ill-conditioned, and the step was cut on to
        1e-21 s. More Newton iterations did not help, and looser tolerances only moved the
        failure to another edge.
      - Each board capacitor carries 0.5 nH of ESL, as a real MLCC does. All three reproducers
