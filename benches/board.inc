@@ -13,7 +13,7 @@ VSUPPLY  supply  0  PWL(0 {sup_start*vdd} {sup_ramp} {vdd} {dip_at} {vdd} {dip_a
 
 * power pin, 50 mohm and 10 uF
 * Every capacitor carries 0.5 nH of ESL, as a real MLCC does. Without it the large capacitors
-* leave ngspice's matrix ill-conditioned at the tiny steps of a comparator edge, and the
+* can leave ngspice's matrix ill-conditioned at the tiny steps of a comparator edge, and the
 * transient stops on its timestep.
 RSUPPLYP supply  vddp_board 50m
 CDECAPP  vddp_board decap_esr 10u
