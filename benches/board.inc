@@ -17,14 +17,12 @@ VSUPPLY  supply  0  PWL(0 {sup_start*vdd} {sup_ramp} {vdd} {dip_at} {vdd} {dip_a
 * transient stops on its timestep.
 RSUPPLYP supply  vddp_board 50m
 CDECAPP  vddp_board decap_esr 10u
-RDECAPP  decap_esr decap_esl 10m
-LDECAPP  decap_esl 0 0.5n
+RDECAPP  decap_esr 0 10m
 VPINP    vddp_board vddp 0
 
 * analog pin, 10 ohm and 100 nF
 RSUPPLYA supply  vdda_board 10
-CDECAPA  vdda_board decapa_esl 100n
-LDECAPA  decapa_esl 0 0.5n
+CDECAPA  vdda_board 0 100n
 VPINA    vdda_board vdda 0
 
 * reference, 0.6 V through 10 kohm
@@ -44,7 +42,6 @@ RDCR     ly  vout 0.1
 
 * output capacitor, 4.7 uF with 10 mohm ESR, and the load
 COUT     vout cout_esr 4.7u
-RESR     cout_esr cout_esl 10m
-LESL     cout_esl 0 0.5n
+RESR     cout_esr 0 10m
 VSENSEO  vout vload 0
 RLOAD    vload 0 {1.2/iload}

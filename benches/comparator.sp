@@ -8,6 +8,7 @@ cb_comparator window, centre, delay and supply current
 .param sup_start = 1      sup_ramp  = 1n
 .param dip_at    = 1      dip_edge  = 1n     dip_width = 1n     dip_level = 1
 .param span      = 40m
+.param low_cm    = 0.1
 
 .include cells/cb_bias.spice
 .include cells/cb_softstart.spice
@@ -27,8 +28,9 @@ XSOFT vdda 0 en biasok ibss ss_internal cb_softstart
 .nodeset v(xbias.pbias)=2.37        v(xbias.nbias)=0.81
 .nodeset v(xbias.degeneration)=0.11 v(xbias.sense)=3.18
 
-* SS input parked at its end value, the soft-start's own ramp is left unused
-VSS   ss_source 0 {vdd-0.5}
+* SS input parked at its end value, the soft-start's own ramp is left unused.
+* It steps down to low_cm for the last triangle, so FB is then compared with SS.
+VSS   ss_source 0 PWL(0 {vdd-0.5} 45.4u {vdd-0.5} 45.6u {low_cm})
 RSS   ss_source ss 100k
 
 * next stage, the non-overlap input inverter on VDDP
@@ -38,7 +40,8 @@ XMNNEXT next cmp 0    0    sg13_hv_nmos w=2u l=0.6u
 * ---- FB stimulus ----------------------------------------------------------------
 * A slow triangle at 5 mV/us gives the static trip points. The delay ramps run
 * at 50 mV/us and 1 V/us from 100 mV below REF to 100 mV above, so the slope
-* is still constant when CMP switches.
+* is still constant when CMP switches. The last triangle runs around SS at
+* 10 mV/us.
 .param low = {0.6-span}   high = {0.6+span}
 VFB   fb_source 0 PWL(
 + 0        {low}
@@ -53,12 +56,16 @@ VFB   fb_source 0 PWL(
 + 44.2u    0.7
 + 44.7u    0.7
 + 44.9u    0.5
-+ 45.4u    0.5 )
++ 45.4u    0.5
++ 45.6u    {low_cm-span}
++ 46.5u    {low_cm-span}
++ 54.5u    {low_cm+span}
++ 62.5u    {low_cm-span} )
 RFB   fb_source fb 10k
 
 .control
 save v(fb) v(cmp) v(vdda) v(vref) i(vcmpsupply)
-tran 2n 45.4u
+tran 2n 62.5u
 
 * A failed meas leaves its vector untouched, so every one starts at -1 and
 * a figure is printed only when all of its inputs were found.
@@ -76,6 +83,8 @@ let fb_rise_fast  = -1
 let cmp_rise_fast = -1
 let iq_high = -1
 let iq_low  = -1
+let t_upper_low = -1
+let t_lower_low = -1
 
 * ---- static trip points ---------------------------------------------------------
 meas tran vdda_mean avg v(vdda) from=0.5u to=1u
@@ -139,6 +148,16 @@ if t_upper > 0 and t_lower > 0
   if found = 4
     echo "delay_ns = $&delay_ns"
   end
+end
+
+* ---- low common mode ------------------------------------------------------------
+meas tran t_upper_low when v(cmp)=$&half fall=1 from=46.5u to=54.5u
+meas tran t_lower_low when v(cmp)=$&half rise=1 from=54.5u to=62.5u
+if t_upper_low > 0 and t_lower_low > 0
+  meas tran trip_upper_low find v(fb) at=$&t_upper_low
+  meas tran trip_lower_low find v(fb) at=$&t_lower_low
+  let window_low_cm_mv = 1000 * (trip_upper_low - trip_lower_low)
+  echo "window_low_cm_mv = $&window_low_cm_mv"
 end
 
 * ---- supply current ---------------------------------------------------------------

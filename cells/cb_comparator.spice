@@ -31,15 +31,20 @@ XMPSS2    pre_ref    SS         tail       tail       sg13_hv_pmos w=40u   l=1u 
 XMPDUM1   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ balances the SS drain load
 XMPDUM2   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ balances the SS drain load
 
-* diode loads
-XMNDFB1   pre_fb     pre_fb     AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
-XMNDFB2   pre_fb     pre_fb     AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
-XMNDREF1  pre_ref    pre_ref    AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
-XMNDREF2  pre_ref    pre_ref    AGND       AGND       sg13_hv_nmos w=10u   l=5u   $ 100 um2 a side for offset, gain about 2
+* resistor loads
+* Both loads return through one shared resistor, which lifts the outputs to
+* about 0.3 V without adding differential gain, so the input devices stay
+* saturated with FB or SS at 0 V. Outputs much below 0.2 V push the latch
+* inputs into triode and the window collapses.
+XRFB1     pre_fb      pre_fb_mid  AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
+XRFB2     pre_fb_mid  pre_common  AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
+XRREF1    pre_ref     pre_ref_mid AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
+XRREF2    pre_ref_mid pre_common  AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
+XRCOM     pre_common  AGND        AGND rppd w=1u l=27u b=0 $ 7 kohm, sets the 0.3 V output level
 
 * ---- hysteresis latch -------------------------------------------------------------
-XMPLFB    latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=10u   l=0.5u $ small, keeps the latch nodes light
-XMPLREF   latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=10u   l=0.5u $ small, keeps the latch nodes light
+XMPLFB    latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ low gm widens the latch window to 95 mV
+XMPLREF   latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ low gm widens the latch window to 95 mV
 XMNLDFB   latch_fb   latch_fb   AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
 XMNLDREF  latch_ref  latch_ref  AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
 
@@ -72,8 +77,8 @@ XMNINV2   CMP        inverted   AGND       AGND       sg13_hv_nmos w=5u    l=0.6
 XCWTAIL   tail       AGND       cparasitic c=20f
 XCWFB     pre_fb     AGND       cparasitic c=10f
 XCWREF    pre_ref    AGND       cparasitic c=10f
-XCWLFB    latch_fb   AGND       cparasitic c=5f
-XCWLREF   latch_ref  AGND       cparasitic c=5f
+XCWLFB    latch_fb   AGND       cparasitic c=20f  $ four drains and three gates with their wiring
+XCWLREF   latch_ref  AGND       cparasitic c=20f  $ four drains and three gates with their wiring
 XCWDET    detect     AGND       cparasitic c=10f
 XCWCMP    CMP        AGND       cparasitic c=20f
 

@@ -44,7 +44,8 @@ XLATCHCLEAR  enable  lowside_enable    lowside_enable_n  VDDP  PGND  cb_nonoverl
 
 * ---------------------------------------------------------------- high side
 XSENSEN  GN      gn_low  VDDP  PGND  cb_nonoverlap_inverter  wn=2u  wp=2u  lengthp=2u  $ trips at 1.0 V, the weak PMOS sets the delay
-XDELAYN  gn_low  PGND    cap_cmim  w=7u  l=7u                                          $ 73 fF, about 2 ns with the weak PMOS
+* delay capacitors, MOS gates for less area than a cap_cmim
+XDELAYN  PGND  gn_low  PGND  PGND  sg13_hv_nmos  w=5u  l=4u                            $ about 90 fF above threshold, about 2 ns with the weak PMOS
 
 XHIGHNAND  cmp_buffer  gn_low  enable  high_nand  VDDP  PGND  cb_nonoverlap_nand3  wn=6u  wp=4u  $ drives the first taper stage
 XHIGH1     high_nand   high1   VDDP    PGND  cb_nonoverlap_inverter  wn=6u    wp=12u            $ taper of about 4
@@ -54,7 +55,7 @@ XHIGH4     high3       GP      VDDP    PGND  cb_nonoverlap_inverter  wn=360u  wp
 
 * ---------------------------------------------------------------- low side
 XSENSEP   GP      gp_low   VDDP  PGND  cb_nonoverlap_inverter  wn=1u  wp=16u  lengthn=2u  $ trips at VDDP - 1.0 V, the weak NMOS sets the delay
-XDELAYP   gp_low  PGND     cap_cmim  w=9u  l=9u                                          $ 120 fF, about 2 ns with the weak NMOS
+XDELAYP  PGND  gp_low  PGND  PGND  sg13_hv_nmos  w=6.5u  l=4u                           $ about 120 fF from VDDP down, about 2 ns with the weak NMOS
 XSENSEPB  gp_low  gp_high  VDDP  PGND  cb_nonoverlap_inverter  wn=2u  wp=4u              $ logic load only
 
 XLOWNAND  cmp_n     gp_high  lowside_enable  low_nand  VDDP  PGND  cb_nonoverlap_nand3  wn=6u  wp=4u  $ drives the first taper stage

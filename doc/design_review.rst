@@ -116,11 +116,11 @@ part is not built yet says so.
        input pair, the comparator needed 208 ns past its threshold at 0.05 V/us, and the loop
        ran at 1.1 MHz with 70 % efficiency at 30 mA.
      - High
-     - The input pair became a preamplifier of gain about 2 into its 100 um2 diode loads, and
-       the hysteresis moved to a small latch stage whose cross-coupled pair has its own tail.
-       This changes the architecture of the comparator, and costs offset (1.13 % at VOUT,
-       three sigma, against the 0.45 % share). The change has not yet had a review of its
-       own.
+     - The input pair became a preamplifier of gain 2.4 into rppd loads held near 0.3 V (so
+       that it works with SS or FB at 0 V), and the hysteresis moved to a small latch stage
+       whose cross-coupled pair has its own tail. This changes the architecture of the
+       comparator, and costs offset (about 1.3 % at VOUT, three sigma, against the 0.45 %
+       share). The change has not yet had a review of its own.
      - comparator bench (comparator_delay, comparator_window), eff at three corners,
        dc_error_mismatch
      - RESULT_11

@@ -67,9 +67,9 @@ The following failures were met on cb_divider and cb_comparator.
        node sits near 50 mV (cross device in triode) and must be charged to the NMOS threshold
        by the small excess input current before regeneration starts. More tail current,
        smaller loads and other current splits gave at best 137 ns.
-     - The input pair became a preamplifier of gain about 2 into its 100 um2 diode loads,
-       followed by a small PMOS latch stage whose cross-coupled NMOS pair runs from its own
-       16 uA tail. The delay is 17 ns at typical.
+     - The input pair became a preamplifier of gain about 2, followed by a small PMOS latch
+       stage whose cross-coupled NMOS pair runs from its own 16 uA tail. The delay fell to
+       17 ns.
    * - Preamplifier into a small latch with the cross pair still beside its diodes gave
        21 to 35 ns.
      - The same dead band as above, on smaller nodes.
@@ -84,12 +84,32 @@ The following failures were met on cb_divider and cb_comparator.
    * - The cross-pair tail sat in triode and the comparator never tripped.
      - Its mirror had too little headroom under the weak latch diodes.
      - A 2u/4u reference with a 6.4 times copy.
+   * - Inductor peak of 630 mA about 31 us after EN in the startup bench (SS near 0.14 V).
+     - The preamplifier's outputs sat at an NMOS diode voltage (0.8 V), so with SS or FB below
+       about 0.15 V the input devices went into triode, the preamplifier's gain collapsed, and
+       the window referred to FB grew to hundreds of mV. The first soft-start pulses ran far
+       too long.
+     - The diode loads became rppd resistors (two 7.8 kohm units a side) that return through
+       one shared 7 kohm resistor, which holds the outputs near 0.3 V. The input devices stay
+       saturated with FB or SS at 0 V, and the window with SS at 0.1 V is 41 mV. The
+       inductor peak fell to 156 mA.
+   * - Resistor loads of 30 kohm gave a window of 6.9 mV.
+     - Too much preamplifier gain for the latch's window.
+     - Lower load resistance and latch inputs of 4u/0.5u.
+   * - Loads of 10.6 kohm straight to AGND gave a 0.6 mV window and 36 ns.
+     - The outputs sat near 0.1 V, the latch inputs went into deep triode and the cross
+       pair's loop gain fell below one.
+     - The shared resistor that lifts the outputs to 0.3 V.
+   * - More gain (two 14 kohm units a side, 4u/1u latch inputs) spread the window from 24 to
+       59 mV over the corners.
+     - The latch window and the preamplifier gain moved apart with temperature.
+     - Not taken.
 
-The faster comparator costs offset. Its random offset is 2.25 mV (one sigma) at FB, or 1.13 %
-(three sigma) at VOUT, against the 0.45 % share of the plan's DC-error budget, because the latch
-stage's own offset is divided only by the preamplifier gain. Four times the latch area brought the
-delay back to 30 ns, so that was not taken. The specification's 3 % limit is held by the mismatch
-run (dc_error_mismatch), not by the budget.
+The faster comparator costs offset. Its random offset is about 2.6 mV (one sigma, 11 seeds) at
+FB, or about 1.3 % (three sigma) at VOUT, against the 0.45 % share of the plan's DC-error budget,
+because the latch stage's own offset is divided only by the preamplifier gain of 2.4. Four times
+the latch area brought the delay back to 30 ns, so that was not taken. The specification's 3 %
+limit is held by the mismatch run (dc_error_mismatch), not by the budget.
 
 1.3 Non-overlap generator and power switches
 --------------------------------------------
@@ -134,13 +154,14 @@ The following failures were met in the loop benches.
        one switch on, the switch drove the full current into it.
      - SW is preset to VOUT as well, so the operating point has no voltage across the
        inductor and its current starts at 0 A.
-   * - Loop transients stopped on "timestep too small" at a comparator edge (5 mA typical at
-       22.5 us, 30 mA slow at 12.5 us, and within 1 us with a 2 ns step limit).
-     - Every failure fell on a flip of the comparator's latch, where the step is cut short.
-       At such steps the 10 uF and 4.7 uF board capacitors, with nothing but milliohms in
-       series, most likely leave the matrix ill-conditioned, and the step was cut on to
-       1e-21 s. More Newton iterations did not help, and looser tolerances only moved the
-       failure to another edge.
-     - Each board capacitor carries 0.5 nH of ESL, as a real MLCC does. All three reproducers
-       then ran to their end with the earlier tolerances. The benches also keep gear,
-       reltol 1e-4, abstol 1 nA, vntol 10 uV and 1 Tohm from every node to ground as margin.
+   * - Loop transients stopped on "timestep too small" (5 mA typical at 22.5 us, 30 mA slow
+       at 12.5 us, and within 1 to 16 us when the step limit was raised to 2 or 4 ns).
+     - Every stop fell on a flip of the comparator's latch, with its two nodes loaded by 5 fF
+       of estimated wiring. Most likely, near its fold the latch is close to singular, and so little
+       capacitance leaves the matrix nearly singular too at the loop's steps. Looser
+       tolerances, more Newton iterations, ideal capacitors in place of cap_cmim, or 0.5 nH
+       of ESL on the board capacitors only moved the stop to another flip.
+     - The latch nodes carry 20 fF each, the closer estimate for four drains and three gates
+       with their wiring. With it the 4 ns stress runs at typical and slow ran to their end.
+       The benches also keep gear, reltol 1e-4, abstol 1 nA, vntol 10 uV and 1 Tohm from
+       every node to ground. The comparator's delay grew from about 17 ns to 21 to 26 ns.

@@ -85,7 +85,7 @@ Each block is one subcircuit in `cells/`, with the ports below in this order.
 |---|---|---|
 | cb_bias | VDDA AGND EN IBCMP IBSS BIASOK | Beta multiplier on rppd, 5 uA reference, start-up leg, supply monitor, BIASOK |
 | cb_divider | VOUT SW FB AGND | 600 kohm + 600 kohm rhigh divider, Rr (rppd), Cr and Cc (cap_cmim) |
-| cb_comparator | VDDA AGND EN FB REF SS IBCMP CMP | PMOS input pair with SS clamp, cross-coupled positive-feedback load, output stage |
+| cb_comparator | VDDA AGND EN FB REF SS IBCMP CMP | PMOS input pair with SS clamp into rppd loads (gain 2.4), latch stage with a cross-coupled positive-feedback pair on its own tail, output inverters |
 | cb_softstart | VDDA AGND EN BIASOK IBSS SS | 52 nA into 11.4 pF, discharged while EN or BIASOK is low |
 | cb_nonoverlap | VDDP PGND EN BIASOK CMP GP GN | NAND latch on the sensed gates, tapered drivers, low-side enable latch |
 | cb_power | VDDP PGND SW GP GN | MP 6 mm at L = 0.5 um, MN 3 mm at L = 0.6 um |
@@ -106,7 +106,7 @@ SW, the ripple node and SS preset, and settle for 20 us before they measure.
 | startup | `benches/startup.sp` | il_peak_ma, vout_droop_mv, vout_highest_v in the 60 us after a release |
 | shutdown | `benches/shutdown.sp` | ivdd_ua, from a transient with EN low |
 | bias | `benches/bias.sp` | start_us after EN and after a supply ramp, ss_rate_mv_us |
-| comparator | `benches/comparator.sp` | window_mv, centre_mv, delay_ns |
+| comparator | `benches/comparator.sp` | window_mv, window_low_cm_mv (against SS at 0.1 V), centre_mv, delay_ns |
 | nonoverlap | `benches/nonoverlap.sp` with `benches/measure.py switching` | dead times and overlap into cb_power and a real SW node |
 | leakage | `benches/leakage.sp` | MP off-current per um at L = 0.5, 0.6, 0.8 and 1.0 um |
 
