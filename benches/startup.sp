@@ -23,7 +23,7 @@ XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 .include benches/bias_nodeset.inc
 
 .save v(vout) i(vsensel)
-.tran 2n {release+60u}
+.tran 1n {release+60u}
 
 .meas tran il_high  max i(vsensel) from={release} to={release+60u}
 .meas tran il_low   min i(vsensel) from={release} to={release+60u}

@@ -59,7 +59,10 @@ XMNOFB    mirror     latch_fb   AGND       AGND       sg13_hv_nmos w=0.75u l=1u 
 XMNOREF   detect     latch_ref  AGND       AGND       sg13_hv_nmos w=0.75u l=1u   $ 0.75 of the latch diode
 XMPMD     mirror     mirror     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ small for a light mirror node
 XMPMO     detect     mirror     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ small for a light mirror node
-XMNHOLD   detect     enb        AGND       AGND       sg13_hv_nmos w=1u    l=0.6u $ parks detect low while disabled
+* Parking detect high makes the comparator wake with CMP low. Parked low, it woke with CMP
+* high before its bias was up, and that first GP pulse armed the low side into a pre-charged
+* output.
+XMPHOLD   detect     EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ parks detect high while disabled
 
 * ---- enable and output ---------------------------------------------------------
 XMPENB    enb        EN         VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5u $ static enable, small

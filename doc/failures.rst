@@ -154,6 +154,14 @@ The following failures were met in the loop benches.
        one switch on, the switch drove the full current into it.
      - SW is preset to VOUT as well, so the operating point has no voltage across the
        inductor and its current starts at 0 A.
+   * - Restarting into an output pre-charged to 1.2 V pulled it down to about 0.1 V, with
+       -870 mA in the inductor at the slow corner (CI run of commit bfd8b17).
+     - The comparator parked its detect node low while disabled, so it woke with CMP high
+       before its bias was up. BIASOK rose about 30 ns after EN, while CMP was still high, and
+       the short GP pulse that followed armed the low-side enable latch. CMP then went low with
+       SS at 0 V, and MN discharged the output.
+     - The comparator parks detect high while EN is low, so it wakes with CMP low. The
+       inductor current then stays within a few nA until SS reaches FB.
    * - Loop transients stopped on "timestep too small" (5 mA typical at 22.5 us, 30 mA slow
        at 12.5 us, and within 1 to 16 us when the step limit was raised to 2 or 4 ns).
      - Every stop fell on a flip of the comparator's latch, with its two nodes loaded by 5 fF
@@ -165,3 +173,5 @@ The following failures were met in the loop benches.
        with their wiring. With it the 4 ns stress runs at typical and slow ran to their end.
        The benches also keep gear, reltol 1e-4, abstol 1 nA, vntol 10 uV and 1 Tohm from
        every node to ground. The comparator's delay grew from about 17 ns to 21 to 26 ns.
+       The startup bench still stopped once at 31 us with a 2 ns step limit, so it now runs
+       with 1 ns, as the loop benches do.
