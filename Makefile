@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/cinder_buck.toml
 
-.PHONY: sim test check clean
+.PHONY: sim test check table clean
 
 # whole converter at typical, 30 mA
 sim:
@@ -26,6 +26,10 @@ check: test
 	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make check: $$verdict" ;; \
 	  *) echo "make check: signoff ended with '$$verdict'"; exit 1 ;; \
 	esac
+
+# README's table of results, from the last make check
+table:
+	$(PYTHON) tools/results_table.py build/signoff/cinder_buck/spec/values.csv --run "$(RUN)"
 
 clean:
 	rm -rf build

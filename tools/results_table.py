@@ -36,18 +36,23 @@ def values_of(path):
 def worst(row, numbers):
     """The value nearest to failing, or furthest past its limit."""
     def margin(value):
-        sides = [value - row["min"]] * ("min" in row) + [row["max"] - value] * ("max" in row)
+        sides = ([value - row["min"]] if "min" in row else []) + ([row["max"] - value] if "max" in row else [])
         return min(sides) if sides else 0.0
     return min(numbers, key=margin)
 
 
 def limit_text(row):
-    parts = [f"at least {row['min']:g}"] * ("min" in row) + [f"at most {row['max']:g}"] * ("max" in row)
+    parts = ([f"at least {row['min']:g}"] if "min" in row else []) + ([f"at most {row['max']:g}"] if "max" in row else [])
     return (" and ".join(parts) or "printed") + f" {row.get('unit', '')}".rstrip()
 
 
 def met(row, numbers):
     return all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"]) for value in numbers)
+
+
+def corners_of(row):
+    """A row with samples is a mismatch run at the typical corner alone."""
+    return row.get("corners") or (["typical"] if row.get("samples") else CORNERS)
 
 
 def table(rows, values, run):
@@ -58,9 +63,9 @@ def table(rows, values, run):
         cells = []
         for corner in CORNERS:
             numbers = measured.get(corner)
-            cells.append(f"{worst(row, numbers):.4g}" if numbers else "not run" if corner not in row.get("corners", CORNERS) else "no figure")
+            cells.append(f"{worst(row, numbers):.4g}" if numbers else "not run" if corner not in corners_of(row) else "no figure")
         every = [value for numbers in measured.values() for value in numbers]
-        built = all(measured.get(corner) for corner in row.get("corners", CORNERS))
+        built = all(measured.get(corner) for corner in corners_of(row))
         verdict = "stretch, " * bool(row.get("stretch")) + ("yes" if every and built and met(row, every) else "no")
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
     return "\n".join(lines)

@@ -43,10 +43,34 @@ The blocks are connected as follows.
 
 The table gives every locked row of the specification with its limit and its figure at each
 corner. Typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with the wcs passives; fast is ff,
-3.6 V, 125 C with the bcs passives. Each figure is the worst over the row's loads at that corner.
-The table is written by `tools/results_table.py` from the run it names, and is not edited by hand.
+3.6 V, 125 C with the bcs passives. Each figure is the worst over the row's loads at that corner,
+and dc_error_mismatch is the worst of ten fixed-seed mismatch samples at typical. The table is
+written by `tools/results_table.py` (`make table RUN=...`) from the run it names, and is not
+edited by hand. The design review's own rows and their figures are in `doc/design_review.rst`.
 
 <!-- results: begin -->
+Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 56329e9 on 2026-12-22, on the schematic.
+
+| Row | Limit | Typical | Slow | Fast | Met |
+|---|---|---|---|---|---|
+| regulation_typical | at most 3 % | 0.2269 | not run | not run | yes |
+| regulation | at most 3 % | 0.2269 | 0.1568 | 0.2907 | yes |
+| dc_error | at most 3 % | 0.2315 | 0.159 | 0.3017 | yes |
+| dc_error_mismatch | at most 3 % | 1.358 | not run | not run | yes |
+| ripple | at most 40 mV | 2.469 | 2.178 | 2.148 | yes |
+| efficiency | at least 75 % | 82.94 | 85.01 | 81.47 | yes |
+| dead_time_rise | at least 1 and at most 10 ns | 2.684 | 2.658 | 3.032 | yes |
+| dead_time_fall | at least 1 and at most 10 ns | 2.707 | 2.539 | 3.153 | yes |
+| inrush_peak | at most 300 mA | 163.8 | 141.9 | 198.6 | yes |
+| startup_time | at most 400 us | no figure | no figure | no figure | no |
+| shutdown_current | at most 5 uA | not run | not run | 0.6545 | yes |
+| quiescent_current | at most 200 uA | 85.07 | not run | not run | yes |
+| model_fsw_agreement | at most 20 % | no figure | no figure | no figure | no |
+| switching_regularity | at most 20 % | 0.03045 | 0.03771 | 0.03419 | yes |
+| bias_startup | at most 10 us | 0.1834 | 0.1935 | 0.188 | yes |
+| fsw_range | at least 1.5 and at most 3 MHz | 2.163 | 2.307 | 2.619 | stretch, yes |
+| fsw_range_30ma | at least 1.5 and at most 3 MHz | 2.174 | 2.306 | 2.604 | stretch, yes |
+| efficiency_typical | at least 80 % | 82.94 | not run | not run | stretch, yes |
 <!-- results: end -->
 
 Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`,
