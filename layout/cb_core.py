@@ -57,4 +57,5 @@ def main():
     drawing.layout.write(target)
 
 
-main()
+if __name__ == "__main__":
+    main()
