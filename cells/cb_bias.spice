@@ -9,19 +9,17 @@ XMNEN   en_n           EN             AGND     AGND     sg13_hv_nmos w=1u  l=0.6
 XMPEN   en_n           EN             VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
 
 * ------------------------------------------------------------ beta multiplier
-XMN1    nbias          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u  ng=8    $ 32 um2 unit, W/L 2 in moderate inversion at 5 uA
-XMN2A   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=8    $ K = 4, unit of XMN1
-XMN2B   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=8    $ K = 4, unit of XMN1
-XMN2C   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=8    $ K = 4, unit of XMN1
-XMN2D   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=8    $ K = 4, unit of XMN1
+XMN1    nbias          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u  ng=2    $ 32 um2 unit, W/L 2 in moderate inversion at 5 uA
+XMN2A   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=2    $ K = 4, unit of XMN1
+XMN2B   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=2    $ K = 4, unit of XMN1
+XMN2C   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=2    $ K = 4, unit of XMN1
+XMN2D   pbias          nbias          degeneration AGND sg13_hv_nmos w=8u  l=4u  ng=2    $ K = 4, unit of XMN1
 XR1A    degeneration   AGND           AGND     rppd w=1u l=355u b=0                      $ 92 kohm unit, four in parallel set 5 uA
 XR1B    degeneration   AGND           AGND     rppd w=1u l=355u b=0                      $ 92 kohm unit, four in parallel set 5 uA
 XR1C    degeneration   AGND           AGND     rppd w=1u l=355u b=0                      $ 92 kohm unit, four in parallel set 5 uA
 XR1D    degeneration   AGND           AGND     rppd w=1u l=355u b=0                      $ 92 kohm unit, four in parallel set 5 uA
-XMP3    pbias          pbias          VDDA     VDDA     sg13_hv_pmos w=16u l=4u  ng=16   $ 64 um2, 1 um fingers for the ratioed copies
-XMP4    nbias          pbias          VDDA     VDDA     sg13_hv_pmos w=16u l=4u  ng=16   $ matches XMP3
-XCW1    pbias          AGND           cparasitic c=20f
-XCW2    nbias          AGND           cparasitic c=20f
+XMP3    pbias          pbias          VDDA     VDDA     sg13_hv_pmos w=16u l=4u  ng=4    $ 64 um2, the ratioed copies follow by width
+XMP4    nbias          pbias          VDDA     VDDA     sg13_hv_pmos w=16u l=4u  ng=4    $ matches XMP3
 
 * ------------------------------------------------------------ shutdown clamps
 XMPOFF1 pbias          EN             VDDA     VDDA     sg13_hv_pmos w=1u  l=0.5u        $ switch
@@ -40,11 +38,10 @@ XMNST   pbias          kick           nbias    AGND     sg13_hv_nmos w=1u  l=10u
 * XMNDET and XRDET copy a quarter of the XMN2 branch. XMPDET sources 1.25 times
 * a quarter of the loop current, so sense rises only once the loop is past about
 * half its final current.
-XMPDET  sense          pbias          VDDA     VDDA     sg13_hv_pmos w=5u  l=4u  ng=5    $ 5 of the 16 fingers of XMP3
-XMNDET  sense          nbias          sense_source AGND sg13_hv_nmos w=8u  l=4u  ng=8    $ unit of XMN2
+XMPDET  sense          pbias          VDDA     VDDA     sg13_hv_pmos w=5u  l=4u          $ 5/16 of XMP3
+XMNDET  sense          nbias          sense_source AGND sg13_hv_nmos w=8u  l=4u  ng=2    $ unit of XMN2
 XRDET   sense_source   AGND           AGND     rppd w=1u l=355u b=0                      $ unit of XR1
 XMNOFF2 sense          en_n           AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ switch
-XCW3    sense          AGND           cparasitic c=10f
 
 * ------------------------------------------------------------ supply monitor
 * The bias still runs at 1.2 V, so BIASOK also waits for a third of VDDA to
@@ -53,7 +50,7 @@ XMPDIV1 divider_top    divider_top    VDDA     VDDA     sg13_hv_pmos w=1u  l=20u
 XMPDIV2 tap            tap            divider_top divider_top sg13_hv_pmos w=1u l=20u    $ own well, matches XMPDIV1
 XMPDIV3 divider_bottom divider_bottom tap      tap      sg13_hv_pmos w=1u  l=20u         $ own well, matches XMPDIV1
 XMNDIV  divider_bottom EN             AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ switch
-XMPLOW  low_supply     pbias          VDDA     VDDA     sg13_hv_pmos w=1u  l=4u          $ one finger of XMP3, 0.31 uA
+XMPLOW  low_supply     pbias          VDDA     VDDA     sg13_hv_pmos w=1u  l=4u          $ 1/16 of XMP3, 0.31 uA
 XMNLOW  low_supply     tap            AGND     AGND     sg13_hv_nmos w=2u  l=2u          $ W/L 1 sets the trip point
 XMPSOK  supply_ok      low_supply     VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
 XMNSOK  supply_ok      low_supply     AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ logic, 3.3 V gate length
@@ -69,13 +66,13 @@ XMPOK4  BIASOK         biasok_n       VDDA     VDDA     sg13_hv_pmos w=4u  l=0.5
 XMNOK4  BIASOK         biasok_n       AGND     AGND     sg13_hv_nmos w=2u  l=0.6u        $ drives soft-start and non-overlap gates
 
 * ------------------------------------------------------------ comparator current
-XMNCA   IBCMP          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u  ng=8    $ unit of XMN1, two sink 10 uA
-XMNCB   IBCMP          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u  ng=8    $ unit of XMN1, two sink 10 uA
+XMNCA   IBCMP          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u  ng=2    $ unit of XMN1, two sink 10 uA
+XMNCB   IBCMP          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u  ng=2    $ unit of XMN1, two sink 10 uA
 
 * ------------------------------------------------------------ soft-start current
-XMNSS   softstart_bias nbias          AGND     AGND     sg13_hv_nmos w=1u  l=4u          $ one finger of XMN1, 0.63 uA
-XMPSSD  softstart_bias softstart_bias VDDA     VDDA     sg13_hv_pmos w=24u l=8u  ng=12   $ 12 fingers, 192 um2 for 7 % matching
-XMPSS   IBSS           softstart_bias VDDA     VDDA     sg13_hv_pmos w=2u  l=8u          $ one finger of XMPSSD, 52 nA
+XMNSS   softstart_bias nbias          AGND     AGND     sg13_hv_nmos w=1u  l=4u          $ 1/8 of XMN1, 0.63 uA
+XMPSSD  softstart_bias softstart_bias VDDA     VDDA     sg13_hv_pmos w=24u l=8u  ng=4    $ 192 um2 for 7 % matching
+XMPSS   IBSS           softstart_bias VDDA     VDDA     sg13_hv_pmos w=2u  l=8u          $ 1/12 of XMPSSD, 52 nA
 XMPOFF2 softstart_bias EN             VDDA     VDDA     sg13_hv_pmos w=1u  l=0.5u        $ switch
 
 .ends cb_bias

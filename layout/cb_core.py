@@ -7,6 +7,8 @@
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from rows import Drawing, Gap, Mos, Resistor, RowCell, Tap  # noqa: E402
@@ -21,7 +23,117 @@ BLOCK_PORTS = {
 # ============================================================================ bias
 
 def bias(drawing):
-    raise NotImplementedError("cb_bias is not drawn yet")
+    def nmos(name, w, l, ng, d, g, s):
+        return Mos(name, "nmos", w, l, ng, d=d, g=g, s=s, b="AGND")
+
+    def pmos(name, w, l, ng, d, g, s, b="VDDA"):
+        return Mos(name, "pmos", w, l, ng, d=d, g=g, s=s, b=b)
+
+    def ptap(name):
+        return Tap(name, "ptap", "AGND")
+
+    def ntap(name, net="VDDA"):
+        return Tap(name, "ntap", net, w=1.0, l=2.0)
+
+    # mirror row, the K = 4 branch around the diode
+    mirrors = [
+        ptap("TMIRROR1"),
+        nmos("XMNCA",  8, 4, 2, "IBCMP",          "nbias", "AGND"),
+        nmos("XMN2A",  8, 4, 2, "pbias",          "nbias", "degeneration"),
+        nmos("XMN2B",  8, 4, 2, "pbias",          "nbias", "degeneration"),
+        nmos("XMNSS",  1, 4, 1, "softstart_bias", "nbias", "AGND"),
+        ptap("TMIRROR2"),
+        nmos("XMN1",   8, 4, 2, "nbias",          "nbias", "AGND"),
+        nmos("XMN2C",  8, 4, 2, "pbias",          "nbias", "degeneration"),
+        nmos("XMN2D",  8, 4, 2, "pbias",          "nbias", "degeneration"),
+        nmos("XMNCB",  8, 4, 2, "IBCMP",          "nbias", "AGND"),
+        ptap("TMIRROR3"),
+        nmos("XMNDET", 8, 4, 2, "sense",          "nbias", "sense_source"),
+        ptap("TMIRROR4"),
+    ]
+    mirror_tracks = ["AGND", "degeneration", "nbias", "pbias", "IBCMP", "softstart_bias", "sense",
+                     "sense_source"]
+
+    # logic row
+    logic = [
+        ptap("TLOGIC1"),
+        nmos("XMNEN",   1, 0.6, 1, "en_n",           "EN",         "AGND"),
+        nmos("XMNOFF1", 1, 0.6, 1, "nbias",          "en_n",       "AGND"),
+        nmos("XMNOFF2", 1, 0.6, 1, "sense",          "en_n",       "AGND"),
+        nmos("XMNK1",   1, 0.6, 1, "kick",           "en_n",       "AGND"),
+        nmos("XMNK2",   1, 0.6, 1, "kick",           "sense",      "AGND"),
+        nmos("XMNST",   1, 10,  1, "pbias",          "kick",       "nbias"),
+        ptap("TLOGIC2"),
+        nmos("XMNDIV",  1, 0.6, 1, "divider_bottom", "EN",         "AGND"),
+        nmos("XMNLOW",  2, 2,   1, "low_supply",     "tap",        "AGND"),
+        nmos("XMNSOK",  1, 0.6, 1, "supply_ok",      "low_supply", "AGND"),
+        nmos("XMNOK1",  3, 0.6, 1, "biasok_n",       "EN",         "nand_mid1"),
+        nmos("XMNOK2",  3, 0.6, 1, "nand_mid1",      "sense",      "nand_mid2"),
+        nmos("XMNOK3",  3, 0.6, 1, "nand_mid2",      "supply_ok",  "AGND"),
+        nmos("XMNOK4",  2, 0.6, 1, "BIASOK",         "biasok_n",   "AGND"),
+        ptap("TLOGIC3"),
+    ]
+    logic_tracks = ["AGND", "EN", "en_n", "nbias", "sense", "kick", "pbias", "divider_bottom", "tap",
+                    "low_supply", "supply_ok", "nand_mid1", "nand_mid2", "biasok_n", "BIASOK"]
+
+    # beta-multiplier resistors, the detector's copy at the end
+    resistors = [ptap("TRES1")]
+    resistors += [Resistor(f"XR1{unit}", "rppd", 1, 355, 10, p="degeneration", n="AGND") for unit in "ABCD"]
+    resistors += [Resistor("XRDET", "rppd", 1, 355, 10, p="sense_source", n="AGND"), ptap("TRES2")]
+    resistor_tracks = ["AGND", "degeneration", "sense_source"]
+
+    # mirror PMOS on VDDA
+    sources = [
+        ntap("TSOURCE1"),
+        pmos("XMPDET",  5,  4, 1, "sense",          "pbias",          "VDDA"),
+        pmos("XMP3",    16, 4, 4, "pbias",          "pbias",          "VDDA"),
+        ntap("TSOURCE2"),
+        pmos("XMPLOW",  1,  4, 1, "low_supply",     "pbias",          "VDDA"),
+        pmos("XMP4",    16, 4, 4, "nbias",          "pbias",          "VDDA"),
+        ntap("TSOURCE3"),
+        pmos("XMPSS",   2,  8, 1, "IBSS",           "softstart_bias", "VDDA"),
+        ntap("TSOURCE4"),
+        pmos("XMPSSD",  24, 8, 4, "softstart_bias", "softstart_bias", "VDDA"),
+        ntap("TSOURCE5"),
+    ]
+    source_tracks = ["VDDA", "pbias", "nbias", "sense", "low_supply", "softstart_bias", "IBSS"]
+
+    # logic PMOS, and the supply monitor's stack in wells of its own
+    switches = [
+        ntap("TSWITCH1"),
+        pmos("XMPEN",   2, 0.5, 1, "en_n",           "EN",             "VDDA"),
+        pmos("XMPOFF1", 1, 0.5, 1, "pbias",          "EN",             "VDDA"),
+        pmos("XMPOFF2", 1, 0.5, 1, "softstart_bias", "EN",             "VDDA"),
+        pmos("XMPK1",   1, 0.5, 1, "kick_stack",     "en_n",           "VDDA"),
+        pmos("XMPK2",   1, 0.5, 1, "kick",           "sense",          "kick_stack"),
+        pmos("XMPSOK",  2, 0.5, 1, "supply_ok",      "low_supply",     "VDDA"),
+        ntap("TSWITCH2"),
+        pmos("XMPOK1",  2, 0.5, 1, "biasok_n",       "EN",             "VDDA"),
+        pmos("XMPOK2",  2, 0.5, 1, "biasok_n",       "sense",          "VDDA"),
+        pmos("XMPOK3",  2, 0.5, 1, "biasok_n",       "supply_ok",      "VDDA"),
+        pmos("XMPOK4",  4, 0.5, 1, "BIASOK",         "biasok_n",       "VDDA"),
+        ntap("TSWITCH3"),
+        pmos("XMPDIV1", 1, 20,  1, "divider_top",    "divider_top",    "VDDA"),
+        ntap("TSWITCH4"),
+        Gap(2.0),
+        ntap("TDIVIDER1", "divider_top"),
+        pmos("XMPDIV2", 1, 20, 1, "tap",            "tap",            "divider_top", b="divider_top"),
+        ntap("TDIVIDER2", "divider_top"),
+        Gap(2.0),
+        ntap("TDIVIDER3", "tap"),
+        pmos("XMPDIV3", 1, 20, 1, "divider_bottom", "divider_bottom", "tap",         b="tap"),
+        ntap("TDIVIDER4", "tap"),
+    ]
+    switch_tracks = ["VDDA", "EN", "en_n", "pbias", "softstart_bias", "kick_stack", "kick", "sense",
+                     "low_supply", "supply_ok", "biasok_n", "BIASOK", "divider_top", "tap", "divider_bottom"]
+
+    columns = ["AGND", "VDDA", "EN", "IBCMP", "IBSS", "BIASOK", "en_n", "nbias", "pbias", "degeneration",
+               "sense_source", "sense", "kick", "softstart_bias", "low_supply", "supply_ok", "tap",
+               "divider_bottom", "biasok_n"]
+    return RowCell(drawing, "cb_bias",
+                   [(mirrors, mirror_tracks), (logic, logic_tracks), (resistors, resistor_tracks),
+                    (sources, source_tracks), (switches, switch_tracks)],
+                   columns=columns, ports=BLOCK_PORTS["bias"])
 
 
 # ============================================================================ divider
@@ -38,6 +150,100 @@ def comparator(drawing):
 
 # ============================================================================ top
 
+# order of the blocks from the left: the comparator sits farthest from SW, which enters the
+# divider at the core's right edge
+PLACEMENT = ["comparator", "bias", "divider"]
+BLOCK_GAP = 4.0
+RING_GAP  = 3.0        # from the blocks and straps to the guard ring
+RING      = 1.0        # guard ring width
+
+# Metal4 straps above the blocks, from the bottom up, for the nets that join blocks; FB runs
+# between VDDA and AGND, which shield it
+STRAPS = ["EN", "IBCMP", "VDDA", "FB", "AGND"]
+STRAP_PITCH = 1.6
+STRAP_WIDTH = 0.6
+
+CORE_PORTS = ["VDDA", "AGND", "EN", "VOUT", "SW", "REF", "SS", "IBSS", "BIASOK", "CMP", "FB"]
+
+
+def guard_ring(drawing, cell, left, bottom, right, top):
+    """A ptap ring on AGND: Activ, pSD, a row of contacts and Metal1."""
+    for x1, y1, x2, y2 in ((left, bottom, right, bottom + RING), (left, top - RING, right, top),
+                           (left, bottom, left + RING, top), (right - RING, bottom, right, top)):
+        drawing.box(cell, "Activ", x1, y1, x2, y2)
+        drawing.box(cell, "pSD", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+        drawing.box(cell, "Metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        along_x = x2 - x1 > y2 - y1
+        length = (x2 - x1) if along_x else (y2 - y1)
+        count = int((length - 2 * RING - 0.6) / 0.5)
+        for step in range(count):
+            offset = RING + 0.3 + step * 0.5
+            cx = x1 + offset if along_x else (x1 + x2) / 2 - 0.08
+            cy = (y1 + y2) / 2 - 0.08 if along_x else y1 + offset
+            drawing.box(cell, "Cont", cx, cy, cx + 0.16, cy + 0.16)
+
+
+def stack(drawing, cell, x, y, upper="Metal4"):
+    """Vias from Metal1 up to upper at one point."""
+    metals = ["Metal1", "Metal2", "Metal3", "Metal4"]
+    for number, (below, above) in enumerate(zip(metals, metals[1:])):
+        drawing.via(cell, f"Via{number + 1}", x, y, below, above, pad=0.42)
+        if above == upper:
+            break
+
+
+def core(drawing):
+    top_cell = drawing.layout.create_cell("cb_core")
+    builders = {"bias": bias, "divider": divider, "comparator": comparator}
+    blocks = {}
+    x = 0.0
+    for name in PLACEMENT:
+        block = builders[name](drawing)
+        bottom = block.cell.dbbox().bottom
+        top_cell.insert(pya.DCellInstArray(block.cell.cell_index(), pya.DTrans(x, -bottom)))
+        blocks[name] = (block, x, -bottom)
+        x += block.cell.dbbox().width() + BLOCK_GAP
+    width = x - BLOCK_GAP
+    height = max(block.top + shift for block, _, shift in blocks.values())
+
+    # port columns rise to the straps
+    strap_y = {net: height + 2.0 + number * STRAP_PITCH for number, net in enumerate(STRAPS)}
+    label_y = height + 2.0 + len(STRAPS) * STRAP_PITCH
+    reach = {}
+    for name, (block, x0, shift) in blocks.items():
+        for net in BLOCK_PORTS[name]:
+            column_x = x0 + block.column_x[net]
+            level = strap_y.get(net, label_y)
+            drawing.box(top_cell, "Metal3", column_x - 0.15, block.top + shift - 0.1, column_x + 0.15, level + 0.15)
+            if net in strap_y:
+                drawing.via(top_cell, "Via3", column_x, level, "Metal3", "Metal4")
+            reach.setdefault(net, []).append(column_x)
+
+    # straps and port labels
+    ring_left, ring_bottom = -RING_GAP - RING, -RING_GAP - RING
+    ring_right = width + RING_GAP + RING
+    ring_top = label_y + RING_GAP + RING
+    for net in STRAPS:
+        x1, x2 = min(reach[net]), max(reach[net])
+        if net == "AGND":
+            x1, x2 = ring_left + RING / 2, ring_right - RING / 2
+        drawing.box(top_cell, "Metal4", x1 - 0.3, strap_y[net] - STRAP_WIDTH / 2, x2 + 0.3,
+                    strap_y[net] + STRAP_WIDTH / 2)
+    for net in CORE_PORTS:
+        if net not in reach:
+            raise ValueError(f"cb_core: no block brings out {net}")
+        if net in strap_y:
+            drawing.label(top_cell, "Metal4", net, min(reach[net]), strap_y[net])
+        else:
+            drawing.label(top_cell, "Metal3", net, reach[net][0], label_y)
+
+    # guard ring, tied to the AGND strap at both ends
+    guard_ring(drawing, top_cell, ring_left, ring_bottom, ring_right, ring_top)
+    for ring_x in (ring_left + RING / 2, ring_right - RING / 2):
+        stack(drawing, top_cell, ring_x, strap_y["AGND"])
+    return top_cell
+
+
 def block_alone(drawing, name):
     block = {"bias": bias, "divider": divider, "comparator": comparator}[name](drawing)
     for net in BLOCK_PORTS[name]:
@@ -51,7 +257,7 @@ def main():
     if name:
         block_alone(drawing, name)
     else:
-        raise NotImplementedError("the top cell is not drawn yet")
+        core(drawing)
     target = globals().get("output") or f"build/gds/{'cb_' + name if name else 'cb_core'}.gds"
     os.makedirs(os.path.dirname(target), exist_ok=True)
     drawing.layout.write(target)

@@ -76,8 +76,8 @@ class Drawing:
     def box(self, cell, layer, x1, y1, x2, y2):
         cell.shapes(self.layer[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    def via(self, cell, cut, x, y, below, above):
-        half, pad = VIA / 2, VIA_PAD / 2
+    def via(self, cell, cut, x, y, below, above, pad=VIA_PAD):
+        half, pad = VIA / 2, pad / 2
         self.box(cell, cut, x - half, y - half, x + half, y + half)
         self.box(cell, below, x - pad, y - pad, x + pad, y + pad)
         self.box(cell, above, x - pad, y - pad, x + pad, y + pad)
@@ -200,9 +200,12 @@ class Resistor:
 class Tap:
     """A ptap1 (substrate) or ntap1 (well) tie."""
 
-    def __init__(self, name, kind, net, w=1.0, l=1.0):
+    def __init__(self, name, kind, net, w=1.0, l=None):
         if kind not in ("ptap", "ntap"):
             raise ValueError(f"{name}: kind {kind}")
+        # A 1 um square ntap1 beside a PMOS well failed NBL.a (nBuLay width), so ntaps default to 1 x 2 um.
+        if l is None:
+            l = 2.0 if kind == "ntap" else 1.0
         self.name, self.kind, self.net, self.w, self.l = name, kind, net, w, l
         self.well = net if kind == "ntap" else None
 
