@@ -6,7 +6,7 @@
 
 * ---- divider, 8 + 8 interleaved rhigh units ----------------------------------------
 * Top (VOUT to FB) and bottom (FB to AGND) units alternate in the order drawn,
-* with a grounded dummy at each end.
+* with a grounded dummy at each end. Each unit is drawn as two 52.9 um segments.
 XRDUM1    AGND      AGND      AGND      rhigh w=2u l=105.8u b=0 $ end dummy
 XRTOP1    VOUT      top1      AGND      rhigh w=2u l=105.8u b=0 $ 75 kohm unit, 8 a leg for 0.26 % ratio
 XRBOT1    FB        bottom1   AGND      rhigh w=2u l=105.8u b=0 $ 75 kohm unit, 8 a leg for 0.26 % ratio
@@ -27,6 +27,7 @@ XRBOT8    bottom7   AGND      AGND      rhigh w=2u l=105.8u b=0 $ 75 kohm unit, 
 XRDUM2    AGND      AGND      AGND      rhigh w=2u l=105.8u b=0 $ end dummy
 
 * ---- ripple injection ---------------------------------------------------------------
+* Each Rr unit is drawn as five 50.6 um segments.
 XRR1      SW        ramp1     AGND      rppd  w=1u l=253u   b=0 $ 65 kohm unit, 325 kohm for tau 6.5 us
 XRR2      ramp1     ramp2     AGND      rppd  w=1u l=253u   b=0 $ 65 kohm unit, 325 kohm for tau 6.5 us
 XRR3      ramp2     ramp3     AGND      rppd  w=1u l=253u   b=0 $ 65 kohm unit, 325 kohm for tau 6.5 us
@@ -41,9 +42,5 @@ XCR3      a         VOUT      cap_cmim w=58u   l=58u   $ 5 pF unit, Cr 20 pF
 XCR4      a         VOUT      cap_cmim w=58u   l=58u   $ 5 pF unit, Cr 20 pF
 XCC1      FB        a         cap_cmim w=51.6u l=51.6u $ 4 pF unit, Cc 8 pF for tau_c 2.4 us
 XCC2      FB        a         cap_cmim w=51.6u l=51.6u $ 4 pF unit, Cc 8 pF for tau_c 2.4 us
-
-* ---- wire loads -------------------------------------------------------------------
-XCWFB     FB        AGND      cparasitic c=50f
-XCWA      a         AGND      cparasitic c=50f
 
 .ends cb_divider
