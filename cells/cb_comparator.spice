@@ -13,46 +13,66 @@ XMPLTAIL2 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u 
 XMPLTAIL3 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ latch tail, three units for 30 uA
 XMPNBIAS  nbias      IBCMP      VDDA       VDDA       sg13_hv_pmos w=1u    l=2u   $ quarter unit, 2.5 uA
 XMNNBIAS  nbias      nbias      AGND       AGND       sg13_hv_nmos w=2u    l=4u   $ reference for the cross-pair tail
-XMNXTAIL  cross_tail nbias      AGND       AGND       sg13_hv_nmos w=12.8u l=4u   $ 6.4 times XMNNBIAS, 16 uA sets the window
+XMNXTAIL  cross_tail nbias      AGND       AGND       sg13_hv_nmos w=12.8u l=4u ng=2 $ 6.4 times XMNNBIAS, 16 uA sets the window
 
 * The bias block sinks nothing while EN is low, so the mirror gate is pulled
 * to VDDA to keep every tail firmly off.
 XMPOFF    IBCMP      EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ switch only
 
 * ---- preamplifier --------------------------------------------------------------
-XMPFB1    pre_fb     FB         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
-XMPFB2    pre_fb     FB         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
-XMPREF1   pre_ref    REF        tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
-XMPREF2   pre_ref    REF        tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+* Each side is four 20 um2 units, drawn as a common centroid over two rows.
+XMPFB1    pre_fb     FB         tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPFB2    pre_fb     FB         tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPFB3    pre_fb     FB         tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPFB4    pre_fb     FB         tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPREF1   pre_ref    REF        tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPREF2   pre_ref    REF        tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPREF3   pre_ref    REF        tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
+XMPREF4   pre_ref    REF        tail       tail       sg13_hv_pmos w=20u   l=1u ng=4 $ 80 um2 a side for offset, moderate inversion
 
 * soft-start clamp and its dummy
-XMPSS1    pre_ref    SS         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ matches the REF input
-XMPSS2    pre_ref    SS         tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ matches the REF input
-XMPDUM1   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ balances the SS drain load
-XMPDUM2   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=4 $ balances the SS drain load
+XMPSS1    pre_ref    SS         tail       tail       sg13_hv_pmos w=40u   l=1u ng=8 $ matches the REF input
+XMPSS2    pre_ref    SS         tail       tail       sg13_hv_pmos w=40u   l=1u ng=8 $ matches the REF input
+XMPDUM1   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=8 $ balances the SS drain load
+XMPDUM2   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=8 $ balances the SS drain load
 
 * resistor loads
 * Both loads return through one shared resistor, which lifts the outputs to
 * about 0.3 V without adding differential gain, so the input devices stay
 * saturated with FB or SS at 0 V. Outputs much below 0.2 V push the latch
-* inputs into triode and the window collapses.
-XRFB1     pre_fb      pre_fb_mid  AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
-XRFB2     pre_fb_mid  pre_common  AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
-XRREF1    pre_ref     pre_ref_mid AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
-XRREF2    pre_ref_mid pre_common  AGND rppd w=1u l=30u b=0 $ 7.8 kohm unit, two in series for a gain of 2.4
-XRCOM     pre_common  AGND        AGND rppd w=1u l=27u b=0 $ 7 kohm, sets the 0.3 V output level
+* inputs into triode and the window collapses. Every resistor is drawn as
+* three series segments, and each segment is listed here.
+XRFB1A    pre_fb      rfb1_1      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRFB1B    rfb1_1      rfb1_2      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRFB1C    rfb1_2      pre_fb_mid  AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRFB2A    pre_fb_mid  rfb2_1      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRFB2B    rfb2_1      rfb2_2      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRFB2C    rfb2_2      pre_common  AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRREF1A   pre_ref     rref1_1     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRREF1B   rref1_1     rref1_2     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRREF1C   rref1_2     pre_ref_mid AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRREF2A   pre_ref_mid rref2_1     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRREF2B   rref2_1     rref2_2     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRREF2C   rref2_2     pre_common  AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
+XRCOMA    pre_common  rcom_1      AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, sets the 0.3 V output level
+XRCOMB    rcom_1      rcom_2      AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, sets the 0.3 V output level
+XRCOMC    rcom_2      AGND        AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, sets the 0.3 V output level
 
 * ---- hysteresis latch -------------------------------------------------------------
-XMPLFB    latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ low gm widens the latch window to 95 mV
-XMPLREF   latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ low gm widens the latch window to 95 mV
+XMPLFB1   latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
+XMPLFB2   latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
+XMPLREF1  latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
+XMPLREF2  latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
 XMNLDFB   latch_fb   latch_fb   AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
 XMNLDREF  latch_ref  latch_ref  AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
 
 * The cross pair runs from its own tail instead of sitting beside the diodes,
 * so the latch has no dead band before it regenerates and flips within a few
 * nanoseconds of its threshold.
-XMNLXFB   latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=2u    l=0.5u $ cross, small for light latch nodes
-XMNLXREF  latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=2u    l=0.5u $ cross, small for light latch nodes
+XMNLXFB1  latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
+XMNLXFB2  latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
+XMNLXREF1 latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
+XMNLXREF2 latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
 
 * ---- output conversion ---------------------------------------------------------
 XMNOFB    mirror     latch_fb   AGND       AGND       sg13_hv_nmos w=0.75u l=1u   $ 0.75 of the latch diode
@@ -73,16 +93,7 @@ XMNNOR1   nor_out    enb        AGND       AGND       sg13_hv_nmos w=0.75u l=0.6
 XMNNOR2   nor_out    detect     AGND       AGND       sg13_hv_nmos w=0.75u l=0.6u $ light load on detect
 XMPINV1   inverted   nor_out    VDDA       VDDA       sg13_hv_pmos w=3u    l=0.5u $ fan-out about 3
 XMNINV1   inverted   nor_out    AGND       AGND       sg13_hv_nmos w=1.5u  l=0.6u $ fan-out about 3
-XMPINV2   CMP        inverted   VDDA       VDDA       sg13_hv_pmos w=10u   l=0.5u $ drives the non-overlap input and wire
-XMNINV2   CMP        inverted   AGND       AGND       sg13_hv_nmos w=5u    l=0.6u $ drives the non-overlap input and wire
-
-* ---- wire loads -------------------------------------------------------------------
-XCWTAIL   tail       AGND       cparasitic c=20f
-XCWFB     pre_fb     AGND       cparasitic c=10f
-XCWREF    pre_ref    AGND       cparasitic c=10f
-XCWLFB    latch_fb   AGND       cparasitic c=20f  $ four drains and three gates with their wiring
-XCWLREF   latch_ref  AGND       cparasitic c=20f  $ four drains and three gates with their wiring
-XCWDET    detect     AGND       cparasitic c=10f
-XCWCMP    CMP        AGND       cparasitic c=20f
+XMPINV2   CMP        inverted   VDDA       VDDA       sg13_hv_pmos w=10u   l=0.5u ng=2 $ drives the non-overlap input and wire
+XMNINV2   CMP        inverted   AGND       AGND       sg13_hv_nmos w=5u    l=0.6u ng=2 $ drives the non-overlap input and wire
 
 .ends cb_comparator
