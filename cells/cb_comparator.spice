@@ -8,12 +8,12 @@
 XMPBIAS   IBCMP      IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ 10 uA diode, mirror unit
 XMPTAIL1  tail       IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ preamplifier tail, two units for 20 uA
 XMPTAIL2  tail       IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ preamplifier tail, two units for 20 uA
-XMPLTAIL1 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ latch tail, three units for 30 uA
-XMPLTAIL2 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ latch tail, three units for 30 uA
-XMPLTAIL3 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=4u    l=2u   $ latch tail, three units for 30 uA
-XMPNBIAS  nbias      IBCMP      VDDA       VDDA       sg13_hv_pmos w=1u    l=2u   $ quarter unit, 2.5 uA
-XMNNBIAS  nbias      nbias      AGND       AGND       sg13_hv_nmos w=2u    l=4u   $ reference for the cross-pair tail
-XMNXTAIL  cross_tail nbias      AGND       AGND       sg13_hv_nmos w=12.8u l=4u ng=2 $ 6.4 times XMNNBIAS, 16 uA sets the window
+XMPLTAIL1 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=8u    l=2u ng=2 $ latch tail, three double units for 60 uA
+XMPLTAIL2 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=8u    l=2u ng=2 $ latch tail, three double units for 60 uA
+XMPLTAIL3 latch_tail IBCMP      VDDA       VDDA       sg13_hv_pmos w=8u    l=2u ng=2 $ latch tail, three double units for 60 uA
+XMPNBIAS  nbias      IBCMP      VDDA       VDDA       sg13_hv_pmos w=2u    l=2u   $ half unit, 5 uA
+XMNNBIAS  nbias      nbias      AGND       AGND       sg13_hv_nmos w=4u    l=4u   $ reference for the cross-pair tail
+XMNXTAIL  cross_tail nbias      AGND       AGND       sg13_hv_nmos w=25.6u l=4u ng=4 $ 6.4 times XMNNBIAS, 32 uA sets the window
 
 * The bias block sinks nothing while EN is low, so the mirror gate is pulled
 * to VDDA to keep every tail firmly off.
@@ -59,26 +59,28 @@ XRCOMB    rcom_1      rcom_2      AGND rppd w=1u l=9u b=0 $ 7 kohm in three segm
 XRCOMC    rcom_2      AGND        AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, sets the 0.3 V output level
 
 * ---- hysteresis latch -------------------------------------------------------------
-XMPLFB1   latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
-XMPLFB2   latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
-XMPLREF1  latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
-XMPLREF2  latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=2u    l=0.5u $ half of 4u, low gm widens the latch window to 95 mV
-XMNLDFB   latch_fb   latch_fb   AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
-XMNLDREF  latch_ref  latch_ref  AGND       AGND       sg13_hv_nmos w=1u    l=1u   $ diode, loop gain of the cross pair above one
+* The latch stage runs at twice the currents and widths of its first cut, which
+* holds its delay against the wiring that the drawn latch nodes carry.
+XMPLFB1   latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ 8u a side, low gm widens the latch window
+XMPLFB2   latch_fb   pre_fb     latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ 8u a side, low gm widens the latch window
+XMPLREF1  latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ 8u a side, low gm widens the latch window
+XMPLREF2  latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5u $ 8u a side, low gm widens the latch window
+XMNLDFB   latch_fb   latch_fb   AGND       AGND       sg13_hv_nmos w=2u    l=1u   $ diode, loop gain of the cross pair above one
+XMNLDREF  latch_ref  latch_ref  AGND       AGND       sg13_hv_nmos w=2u    l=1u   $ diode, loop gain of the cross pair above one
 
 * The cross pair runs from its own tail instead of sitting beside the diodes,
 * so the latch has no dead band before it regenerates and flips within a few
 * nanoseconds of its threshold.
-XMNLXFB1  latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
-XMNLXFB2  latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
-XMNLXREF1 latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
-XMNLXREF2 latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=1.1u  l=0.5u $ 2.2u a side, 1u units lose strength to the narrow-width effect
+XMNLXFB1  latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=2.2u  l=0.5u $ 4.4u a side, a ratio to the diode that centres the window
+XMNLXFB2  latch_fb   latch_ref  cross_tail AGND       sg13_hv_nmos w=2.2u  l=0.5u $ 4.4u a side, a ratio to the diode that centres the window
+XMNLXREF1 latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=2.2u  l=0.5u $ 4.4u a side, a ratio to the diode that centres the window
+XMNLXREF2 latch_ref  latch_fb   cross_tail AGND       sg13_hv_nmos w=2.2u  l=0.5u $ 4.4u a side, a ratio to the diode that centres the window
 
 * ---- output conversion ---------------------------------------------------------
-XMNOFB    mirror     latch_fb   AGND       AGND       sg13_hv_nmos w=0.75u l=1u   $ 0.75 of the latch diode
-XMNOREF   detect     latch_ref  AGND       AGND       sg13_hv_nmos w=0.75u l=1u   $ 0.75 of the latch diode
-XMPMD     mirror     mirror     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ small for a light mirror node
-XMPMO     detect     mirror     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ small for a light mirror node
+XMNOFB    mirror     latch_fb   AGND       AGND       sg13_hv_nmos w=1.5u  l=1u   $ 0.75 of the latch diode
+XMNOREF   detect     latch_ref  AGND       AGND       sg13_hv_nmos w=1.5u  l=1u   $ 0.75 of the latch diode
+XMPMD     mirror     mirror     VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5u $ follows the latch current
+XMPMO     detect     mirror     VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5u $ follows the latch current
 * Parking detect high makes the comparator wake with CMP low. Parked low, it woke with CMP
 * high before its bias was up, and that first GP pulse armed the low side into a pre-charged
 * output.

@@ -60,23 +60,23 @@ def comparator_devices():
         "XMPBIAS":   pmos(4, 2, "IBCMP", "IBCMP", "VDDA"),
         "XMPTAIL1":  pmos(4, 2, "tail", "IBCMP", "VDDA"),
         "XMPTAIL2":  pmos(4, 2, "tail", "IBCMP", "VDDA"),
-        "XMPLTAIL1": pmos(4, 2, "latch_tail", "IBCMP", "VDDA"),
-        "XMPLTAIL2": pmos(4, 2, "latch_tail", "IBCMP", "VDDA"),
-        "XMPLTAIL3": pmos(4, 2, "latch_tail", "IBCMP", "VDDA"),
-        "XMPNBIAS":  pmos(1, 2, "nbias", "IBCMP", "VDDA"),
-        "XMNNBIAS":  nmos(2, 4, "nbias", "nbias", "AGND"),
-        "XMNXTAIL":  nmos(12.8, 4, "cross_tail", "nbias", "AGND", ng=2),
+        "XMPLTAIL1": pmos(8, 2, "latch_tail", "IBCMP", "VDDA", ng=2),
+        "XMPLTAIL2": pmos(8, 2, "latch_tail", "IBCMP", "VDDA", ng=2),
+        "XMPLTAIL3": pmos(8, 2, "latch_tail", "IBCMP", "VDDA", ng=2),
+        "XMPNBIAS":  pmos(2, 2, "nbias", "IBCMP", "VDDA"),
+        "XMNNBIAS":  nmos(4, 4, "nbias", "nbias", "AGND"),
+        "XMNXTAIL":  nmos(25.6, 4, "cross_tail", "nbias", "AGND", ng=4),
         "XMPOFF":    pmos(1, 0.5, "IBCMP", "EN", "VDDA"),
 
         # latch stage
-        "XMNLDFB":   nmos(1, 1, "latch_fb", "latch_fb", "AGND"),
-        "XMNLDREF":  nmos(1, 1, "latch_ref", "latch_ref", "AGND"),
+        "XMNLDFB":   nmos(2, 1, "latch_fb", "latch_fb", "AGND"),
+        "XMNLDREF":  nmos(2, 1, "latch_ref", "latch_ref", "AGND"),
 
         # output conversion
-        "XMNOFB":    nmos(0.75, 1, "mirror", "latch_fb", "AGND"),
-        "XMNOREF":   nmos(0.75, 1, "detect", "latch_ref", "AGND"),
-        "XMPMD":     pmos(1, 0.5, "mirror", "mirror", "VDDA"),
-        "XMPMO":     pmos(1, 0.5, "detect", "mirror", "VDDA"),
+        "XMNOFB":    nmos(1.5, 1, "mirror", "latch_fb", "AGND"),
+        "XMNOREF":   nmos(1.5, 1, "detect", "latch_ref", "AGND"),
+        "XMPMD":     pmos(2, 0.5, "mirror", "mirror", "VDDA"),
+        "XMPMO":     pmos(2, 0.5, "detect", "mirror", "VDDA"),
         "XMPHOLD":   pmos(1, 0.5, "detect", "EN", "VDDA"),
 
         # enable and output
@@ -102,10 +102,10 @@ def comparator_devices():
 
     # latch pairs
     for number in range(1, 3):
-        devices[f"XMPLFB{number}"] = pmos(2, 0.5, "latch_fb", "pre_fb", "latch_tail", "latch_tail")
-        devices[f"XMPLREF{number}"] = pmos(2, 0.5, "latch_ref", "pre_ref", "latch_tail", "latch_tail")
-        devices[f"XMNLXFB{number}"] = nmos(1.1, 0.5, "latch_fb", "latch_ref", "cross_tail")
-        devices[f"XMNLXREF{number}"] = nmos(1.1, 0.5, "latch_ref", "latch_fb", "cross_tail")
+        devices[f"XMPLFB{number}"] = pmos(4, 0.5, "latch_fb", "pre_fb", "latch_tail", "latch_tail")
+        devices[f"XMPLREF{number}"] = pmos(4, 0.5, "latch_ref", "pre_ref", "latch_tail", "latch_tail")
+        devices[f"XMNLXFB{number}"] = nmos(2.2, 0.5, "latch_fb", "latch_ref", "cross_tail")
+        devices[f"XMNLXREF{number}"] = nmos(2.2, 0.5, "latch_ref", "latch_fb", "cross_tail")
     return devices
 
 
@@ -131,15 +131,15 @@ def comparator(drawing):
     # generated buried layer against its own (NBL.a).
 
     # latch stage with its bias, so that no latch node leaves the row
-    cross = paired(CROSS_ROW, lambda name: shorted(f"XMNX{name}", "nmos", 1.1, 0.5, "AGND"))
-    latch = paired(LATCH_ROW, lambda name: shorted(f"XMPL{name}", "pmos", 2, 0.5, "latch_tail"))
+    cross = paired(CROSS_ROW, lambda name: shorted(f"XMNX{name}", "nmos", 2.2, 0.5, "AGND"))
+    latch = paired(LATCH_ROW, lambda name: shorted(f"XMPL{name}", "pmos", 4, 0.5, "latch_tail"))
     latch_row = ([ptap("TR00"), mos("XMNNBIAS"), mos("XMNXTAIL"), ptap("TR01"), Gap(WELL_GAP)]
-                 + [mos("XMPNBIAS"), ntap("TR02", "VDDA"), mos("XMPLTAIL1"), mos("XMPLTAIL2"), mos("XMPLTAIL3")]
+                 + [mos("XMPNBIAS"), mos("XMPLTAIL1"), ntap("TR02", "VDDA"), mos("XMPLTAIL2"), mos("XMPLTAIL3")]
                  + [Gap(WELL_GAP), latch[0], ntap("TR03", "latch_tail")] + latch[1:-1]
                  + [ntap("TR04", "latch_tail"), latch[-1], Gap(WELL_GAP), ptap("TR05")] + cross
                  + [mos(name) for name in ("XMNLDFB", "XMNLDREF", "XMNOFB", "XMNOREF")] + [ptap("TR06")])
-    latch_tracks = ["detect", "AGND", "mirror", "VDDA", "latch_fb", "cross_tail", "latch_ref", "nbias",
-                    "pre_fb", "latch_tail", "pre_ref", "IBCMP"]
+    latch_tracks = ["detect", "AGND", "mirror", "VDDA", "latch_fb", "cross_tail", "latch_ref", "IBCMP",
+                    "latch_tail", "nbias", "pre_fb", "pre_ref"]
 
     # output mirror and logic, mirror and detect nearest the columns
     logic_row = ([ptap("TR10")] + [mos(name) for name in ("XMNINV2", "XMNINV1", "XMNENB", "XMNNOR1", "XMNNOR2")]
@@ -160,7 +160,7 @@ def comparator(drawing):
                  for name in LOAD_ROW]
     load_row = ([mos("XMPOFF"), ntap("TR20", "VDDA"), mos("XMPTAIL1"), mos("XMPBIAS"), mos("XMPTAIL2")]
                 + [Gap(WELL_GAP), ptap("TR21")] + resistors)
-    load_tracks = ["EN", "IBCMP", "VDDA", "tail", "pre_fb", "AGND", "pre_ref", "pre_fb_mid", "pre_common",
+    load_tracks = ["EN", "VDDA", "IBCMP", "AGND", "tail", "pre_fb_mid", "pre_fb", "pre_common", "pre_ref",
                    "pre_ref_mid"]
 
     # Preamplifier rows carry a well tie inside each end dummy and one at the middle, which keeps
@@ -172,14 +172,14 @@ def comparator(drawing):
         preamp_rows.append([units[0], ntap(f"TA{row}0", "tail")] + units[1:middle]
                            + [ntap(f"TA{row}1", "tail")] + units[middle:-1]
                            + [ntap(f"TA{row}2", "tail"), units[-1]])
-    preamp_tracks = ["tail", "SS", "pre_fb", "VDDA", "pre_ref", "REF", "FB"]
+    preamp_tracks = ["SS", "FB", "REF", "tail", "pre_fb", "VDDA", "pre_ref"]
 
     # Columns: inputs and bias at the left, logic at the right, supplies between them.
     rows = right_aligned(drawing, [latch_row, logic_row, load_row] + preamp_rows, DEVICE_SPACING)
     block = RowCell(
         drawing, "cb_comparator", spacing=DEVICE_SPACING,
         rows=list(zip(rows, [latch_tracks, logic_tracks, load_tracks, preamp_tracks, preamp_tracks])),
-        columns=["FB", "REF", "SS", "pre_fb", "AGND", "pre_ref", "tail", "IBCMP", "VDDA", "mirror", "EN",
+        columns=["FB", "REF", "SS", "tail", "pre_fb", "AGND", "pre_ref", "IBCMP", "VDDA", "EN", "mirror",
                  "detect", "CMP"],
         ports=BLOCK_PORTS["comparator"])
     close_metal1_notches(drawing, block.cell)
