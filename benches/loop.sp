@@ -21,7 +21,7 @@ XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 .ic v(vout)=1.2 v(sw)=1.2 v(xdut.xcore.xdivider.a)=1.2 v(xdut.ss)={vdd-0.5}
 .include benches/bias_nodeset.inc
 
-.save v(vout) v(sw) v(xdut.gp) v(xdut.gn) v(vddp) v(vdda) v(vref) v(xdut.ss) v(xdut.xcore.fb)
+.save v(vout) v(sw) v(xdut.gp) v(xdut.gn) v(vddp) v(vdda) v(vref) v(xdut.ss) v(xdut.fb)
 .save i(vpina) i(vpinp) i(vsenseo)
 .tran {step} {settle+span}
 
@@ -30,7 +30,7 @@ run
 let gp = v(xdut.gp)
 let gn = v(xdut.gn)
 let ss = v(xdut.ss)
-let fb = v(xdut.xcore.fb)
+let fb = v(xdut.fb)
 let ivdda = i(vpina)
 let ivddp = i(vpinp)
 let iout = i(vsenseo)

@@ -2,7 +2,7 @@
 * cb_core.spice   bias, divider and comparator as one cell
 * ----------------------------------------------------------------------------
 
-.subckt cb_core VDDA AGND EN VOUT SW REF SS IBSS BIASOK CMP
+.subckt cb_core VDDA AGND EN VOUT SW REF SS IBSS BIASOK CMP FB
 
 xbias        VDDA AGND EN IBCMP IBSS BIASOK            cb_bias
 xdivider     VOUT SW FB AGND                           cb_divider
