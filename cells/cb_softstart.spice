@@ -40,11 +40,15 @@ XMNFA   follow        run       AGND          AGND  sg13_hv_nmos w=1u  l=0.6u  $
 XMNFB   follow        en_late   AGND          AGND  sg13_hv_nmos w=1u  l=0.6u  $ logic, 3.3 V gate length
 
 * ------------------------------------------------------------ ramp capacitor
+* The comparator's SS inputs couple the wake-up of its tail into SS, about +20 mV (+27 mV fast),
+* which FB sheds through the divider but SS keeps. XCKICK takes back about half of it as the hold
+* ends, so that SS starts 10 to 16 mV above FB, inside half a window at every corner.
 XMPPASS IBSS          hold      SS            VDDA  sg13_hv_pmos w=2u  l=0.5u  $ parks IBSS at VDDA while held, so none of it is lost
 XMNDIS  SS            discharge AGND          AGND  sg13_hv_nmos w=4u  l=0.6u  $ empties 11 pF within 1 us from a 1.2 V gate
 XMNFOL  SS            follow    FB            AGND  sg13_hv_nmos w=1u  l=0.6u  $ small, FB already sits behind 300 kohm
 XCSS1   SS            AGND      cap_cmim      w=61.5u l=61.5u                  $ 5.7 pF unit under the MIM area limit
 XCSS2   SS            AGND      cap_cmim      w=61.5u l=61.5u                  $ 11.4 pF in all, 4.5 mV/us from 52 nA
+XCKICK  SS            hold      cap_cmim      w=4.8u  l=4.8u                   $ 35 fF, -10 mV on SS as hold falls
 
 * ------------------------------------------------------------ wire loads
 XCW1    IBSS          AGND      cparasitic    c=20f
