@@ -13,10 +13,11 @@ XMPRUN  run           hold      VDDA          VDDA  sg13_hv_pmos w=2u  l=0.5u  $
 XMNRUN  run           hold      AGND          AGND  sg13_hv_nmos w=1u  l=0.6u  $ logic, 3.3 V gate length
 
 * ------------------------------------------------------------ enable delay
-* A hold that begins with EN still high is a brown-out, and one that begins with EN low is a
-* shutdown. EN is read with a low threshold, so that an EN that sags with the supply still reads
-* high. The delay (1.4 us typical, 0.8 us fast) outlasts the 0.2 us between EN and BIASOK rising,
-* so a release into a pre-charged output keeps the value held at FB.
+* SS is discharged while held with EN late high, which covers a brown-out for as long as it lasts
+* and the first 1.4 us of a shutdown, and follows FB while held with EN late low. The delay (1.4 to
+* 1.7 us typical, 0.8 us fast, 2.8 us slow) outlasts the 0.2 us between EN and BIASOK rising, so a
+* release into a pre-charged output keeps the value held at FB. EN is read with a low threshold,
+* so that an EN that sags with the supply still reads high.
 XMPEI   en_n          EN        VDDA          VDDA  sg13_hv_pmos w=1u  l=2u    $ weak, trips near 1 V
 XMNEI   en_n          EN        AGND          AGND  sg13_hv_nmos w=2u  l=0.6u  $ strong, trips near 1 V
 XRDLY   en_n          delay     AGND          rhigh w=0.5u l=338u b=0          $ 1 Mohm, narrowest for area
