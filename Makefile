@@ -4,28 +4,46 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/cinder_buck.toml
+CORE    := signoff/cb_core.toml
 
-.PHONY: sim test check table clean
+.PHONY: sim layout test check crossings table clean
 
 # whole converter at typical, 30 mA
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) eff --corner typical
+
+# drawn core, generated and never committed; always redrawn (seconds), so that a patched
+# script is never hidden by an older GDS
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd output=build/gds/cb_core.gds -r layout/cb_core.py
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# The verdict is read from the last line, because signoff exits 0 on OPEN too.
-check: test
+# The verdict is read from each last line, because signoff exits 0 on OPEN too.
+check: test layout
 	@mkdir -p build
+	$(SIGNOFF) run $(CORE) 2>&1 | tee build/signoff-core.log
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log
 	@echo "---------------------------------------------------------------- signoff/pending"
 	@cat signoff/pending
-	@verdict=$$(tail -n 1 build/signoff-run.log); \
-	case "$$verdict" in \
-	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make check: $$verdict" ;; \
-	  *) echo "make check: signoff ended with '$$verdict'"; exit 1 ;; \
-	esac
+	@status=0; \
+	for log in build/signoff-core.log build/signoff-run.log; do \
+	  verdict=$$(tail -n 1 $$log); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) echo "make check: $$verdict" ;; \
+	    *) echo "make check: signoff ended with '$$verdict'"; status=1 ;; \
+	  esac; \
+	done; \
+	exit $$status
+
+# crossings of the corners, outside CI
+crossings: layout
+	$(SIGNOFF) run crossings/crossings.toml 2>&1 | tee build/crossings.log
 
 # README's table of results, from the last make check
 table:

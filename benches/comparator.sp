@@ -1,6 +1,6 @@
-cb_comparator window, centre, delay and supply current
+cb_comparator window, centre and delay in the drawn core
 * ----------------------------------------------------------------------------
-* comparator.sp   comparator window, delay and supply current
+* comparator.sp   comparator window, delay and core supply current
 * ----------------------------------------------------------------------------
 
 .param iload     = 10m
@@ -10,32 +10,33 @@ cb_comparator window, centre, delay and supply current
 .param span      = 40m
 .param low_cm    = 0.1
 
-.include cells/cb_bias.spice
-.include cells/cb_softstart.spice
-.include cells/cb_comparator.spice
+.include cells/cb_core.spice
 .include benches/board.inc
 
 * ---- device under test --------------------------------------------------------
-VCMPSUPPLY vdda     vdda_cmp 0
-XDUT       vdda_cmp 0 en fb vref ss ibcmp cmp  cb_comparator
+* The comparator is driven through the core's FB port, which overrides the divider's
+* 300 kohm. VOUT and SW sit on one source, so the injection network carries no ramp.
+VCMPSUPPLY vdda     vdda_core 0
+XDUT       vdda_core 0 en vout_held sw_held vref ss ibss biasok cmp fb cb_core
+VHELD      held_source 0 1.2
+RHELDOUT   held_source vout_held 1
+RHELDSW    held_source sw_held   1
 
-* ---- bias and soft-start --------------------------------------------------------
-XBIAS vdda 0 en ibcmp ibss biasok cb_bias
-XSOFT vdda 0 en biasok ibss ss_internal cb_softstart
+* ---- next stages ------------------------------------------------------------------
+XCSS      ibss    0    cap_cmim w=58u l=58u
+CBIASOK   biasok  0    50f
+XMPNEXT   next    cmp  vddp vddp sg13_hv_pmos w=4u l=0.5u
+XMNNEXT   next    cmp  0    0    sg13_hv_nmos w=2u l=0.6u
 
 * The beta multiplier also has a state with no current, so its nodes are
 * steered to the running point of the typical corner.
-.nodeset v(xbias.pbias)=2.37        v(xbias.nbias)=0.81
-.nodeset v(xbias.degeneration)=0.11 v(xbias.sense)=3.18
+.nodeset v(xdut.xbias_pbias)=2.37        v(xdut.xbias_nbias)=0.81
+.nodeset v(xdut.xbias_degeneration)=0.11 v(xdut.xbias_sense)=3.18
 
 * SS input parked at its end value, the soft-start's own ramp is left unused.
 * It steps down to low_cm for the last triangle, so FB is then compared with SS.
 VSS   ss_source 0 PWL(0 {vdd-0.5} 45.4u {vdd-0.5} 45.6u {low_cm})
 RSS   ss_source ss 100k
-
-* next stage, the non-overlap input inverter on VDDP
-XMPNEXT next cmp vddp vddp sg13_hv_pmos w=4u l=0.5u
-XMNNEXT next cmp 0    0    sg13_hv_nmos w=2u l=0.6u
 
 * ---- FB stimulus ----------------------------------------------------------------
 * A slow triangle at 5 mV/us gives the static trip points. The delay ramps run
@@ -61,7 +62,8 @@ VFB   fb_source 0 PWL(
 + 46.5u    {low_cm-span}
 + 54.5u    {low_cm+span}
 + 62.5u    {low_cm-span} )
-RFB   fb_source fb 10k
+* 1 kohm into Cc (8 pF) lags FB by 8 ns, and each delay is taken at FB itself.
+RFB   fb_source fb 1k
 
 .control
 save v(fb) v(cmp) v(vdda) v(vref) i(vcmpsupply)
@@ -160,7 +162,7 @@ if t_upper_low > 0 and t_lower_low > 0
   echo "window_low_cm_mv = $&window_low_cm_mv"
 end
 
-* ---- supply current ---------------------------------------------------------------
+* ---- core supply current ----------------------------------------------------------
 meas tran iq_high avg i(vcmpsupply) from=0.5u  to=1u
 meas tran iq_low  avg i(vcmpsupply) from=44.4u to=44.7u
 if iq_high > 0 and iq_low > 0

@@ -6,9 +6,6 @@
 .param dip_at=1 dip_edge=1u dip_width=20u dip_level=1.2
 
 .include benches/board.inc
-.include cells/cb_bias.spice
-.include cells/cb_divider.spice
-.include cells/cb_comparator.spice
 .include cells/cb_softstart.spice
 .include cells/cb_nonoverlap.spice
 .include cells/cb_power.spice
@@ -18,7 +15,7 @@
 XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 
 * start in regulation
-.ic v(vout)=1.2 v(sw)=1.2 v(xdut.xcore.xdivider.a)=1.2 v(xdut.ss)={vdd-0.5}
+.ic v(vout)=1.2 v(sw)=1.2 v(xdut.xcore.xdivider_a)=1.2 v(xdut.ss)={vdd-0.5}
 .include benches/bias_nodeset.inc
 
 .save v(vout) v(sw) v(xdut.gp) v(xdut.gn) v(vddp) v(vdda) v(vref) v(xdut.ss) v(xdut.fb)

@@ -6,9 +6,6 @@
 .param dip_at=1 dip_edge=1u dip_width=20u dip_level=1.2
 
 .include benches/board.inc
-.include cells/cb_bias.spice
-.include cells/cb_divider.spice
-.include cells/cb_comparator.spice
 .include cells/cb_softstart.spice
 .include cells/cb_nonoverlap.spice
 .include cells/cb_power.spice
@@ -17,7 +14,7 @@
 
 XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 
-.ic v(vout)=0 v(xdut.xcore.xdivider.a)=0 v(xdut.ss)=0
+.ic v(vout)=0 v(xdut.xcore.xdivider_a)=0 v(xdut.ss)=0
 
 .save i(vpina) i(vpinp)
 .tran 20n 40u

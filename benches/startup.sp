@@ -8,9 +8,6 @@
 .param en_low_at=1 en_low_width=10u
 
 .include benches/board.inc
-.include cells/cb_bias.spice
-.include cells/cb_divider.spice
-.include cells/cb_comparator.spice
 .include cells/cb_softstart.spice
 .include cells/cb_nonoverlap.spice
 .include cells/cb_power.spice
@@ -28,7 +25,7 @@ BENLOW   en 0 I = 1m * v(en_source) * v(en_low_wave)
 
 * ------------------------------------------------------------ preset
 * A negative ss_start leaves SS where a settled hold puts it, at FB.
-.ic v(vout)={vout_start} v(sw)={vout_start} v(xdut.xcore.xdivider.a)={vout_start}
+.ic v(vout)={vout_start} v(sw)={vout_start} v(xdut.xcore.xdivider_a)={vout_start}
 .ic v(xdut.ss)={ss_start < 0 ? vout_start/2 : ss_start}
 .include benches/bias_nodeset.inc
 

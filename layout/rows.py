@@ -323,5 +323,7 @@ class RowCell:
             track_y = self.tracks[(index, net)]
             if net in self.column_x:
                 x_max = max(x_max, self.column_x[net])
+            # a lone terminal still needs the metal's minimum area
+            x_max = max(x_max, x_min + 0.5)
             drawing.box(self.cell, "Metal2", x_min - VIA_PAD / 2, track_y - TRACK / 2,
                         x_max + VIA_PAD / 2, track_y + TRACK / 2)
