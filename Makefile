@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/cinder_buck.toml
 CORE    := signoff/cb_core.toml
 
-.PHONY: sim layout test check crossings table clean
+.PHONY: sim layout picture test check crossings table clean
 
 # whole converter at typical, 30 mA
 sim: layout
@@ -41,13 +41,20 @@ check: test layout
 	done; \
 	exit $$status
 
+# picture of the drawn core for the documents
+picture: layout
+	PDK_ROOT=$(PDK_ROOT) $(KLAYOUT) -zz -rd gds=build/gds/cb_core.gds -rd png=doc/cb_core.png -r tools/core_picture.py
+
 # crossings of the corners, outside CI
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml 2>&1 | tee build/crossings.log
 
-# README's table of results, from the last make check
+# README's tables of results, from the last make check
 table:
-	$(PYTHON) tools/results_table.py build/signoff/cinder_buck/spec/values.csv --run "$(RUN)"
+	$(PYTHON) tools/results_table.py build/signoff/cinder_buck/spec/values.csv --run "$(RUN)" \
+	  --source "with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic"
+	$(PYTHON) tools/results_table.py build/signoff/cb_core/spec/values.csv --limits $(CORE) --marker core --run "$(RUN)" \
+	  --source "on the core extracted from its drawn layout"
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * loop bench: the converter regulating from its steady state
 
-.param iload=0.03 settle=20u span=12u step=1n
+* 15 us holds at least 20 whole periods down to 1.45 MHz, below the slow corner's 1.6 MHz
+.param iload=0.03 settle=20u span=15u step=1n
 .param en_start=1 en_end=1 en_at=0.1u
 .param sup_start=1 sup_ramp=1n
 .param dip_at=1 dip_edge=1u dip_width=20u dip_level=1.2

@@ -5,8 +5,13 @@
 .subckt cb_bias VDDA AGND EN IBCMP IBSS BIASOK
 
 * ------------------------------------------------------------ enable
-XMNEN   en_n           EN             AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ logic, 3.3 V gate length
-XMPEN   en_n           EN             VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
+* EN is read with a threshold near 1 V and buffered, because in a brown-out EN can sag with the
+* supply ahead of VDDA. Read at half of VDDA, EN turned the shutdown clamps half on, the loop
+* fell to its zero state and sense stayed stranded high, so BIASOK never fell.
+XMNEN   en_n           EN             AGND     AGND     sg13_hv_nmos w=2u  l=0.6u        $ strong, trips near 1 V
+XMPEN   en_n           EN             VDDA     VDDA     sg13_hv_pmos w=1u  l=2u          $ weak, trips near 1 V
+XMNENB  en_buf         en_n           AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ logic, 3.3 V gate length
+XMPENB  en_buf         en_n           VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
 
 * ------------------------------------------------------------ beta multiplier
 XMN1    nbias          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u  ng=2    $ 32 um2 unit, W/L 2 in moderate inversion at 5 uA
@@ -22,7 +27,7 @@ XMP3    pbias          pbias          VDDA     VDDA     sg13_hv_pmos w=16u l=4u 
 XMP4    nbias          pbias          VDDA     VDDA     sg13_hv_pmos w=16u l=4u  ng=4    $ matches XMP3
 
 * ------------------------------------------------------------ shutdown clamps
-XMPOFF1 pbias          EN             VDDA     VDDA     sg13_hv_pmos w=1u  l=0.5u        $ switch
+XMPOFF1 pbias          en_buf         VDDA     VDDA     sg13_hv_pmos w=1u  l=0.5u        $ switch
 XMNOFF1 nbias          en_n           AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ switch
 
 * ------------------------------------------------------------ start-up leg
@@ -49,17 +54,22 @@ XMNOFF2 sense          en_n           AGND     AGND     sg13_hv_nmos w=1u  l=0.6
 XMPDIV1 divider_top    divider_top    VDDA     VDDA     sg13_hv_pmos w=1u  l=20u         $ own well, 0.14 uA at 3.3 V
 XMPDIV2 tap            tap            divider_top divider_top sg13_hv_pmos w=1u l=20u    $ own well, matches XMPDIV1
 XMPDIV3 divider_bottom divider_bottom tap      tap      sg13_hv_pmos w=1u  l=20u         $ own well, matches XMPDIV1
-XMNDIV  divider_bottom EN             AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ switch
+XMNDIV  divider_bottom en_buf         AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ switch
+* The diode stack carries 0.14 uA and goes subthreshold as VDDA falls, so on a 1 us supply
+* step the wiring on tap held it up and BIASOK never fell. Gate capacitors of 1:2 make tap follow
+* a third of a fast step.
+XMPCUP  VDDA           tap            VDDA     VDDA     sg13_hv_pmos w=5u  l=4u          $ about 100 fF, tap to VDDA
+XMNCDN  AGND           tap            AGND     AGND     sg13_hv_nmos w=6u  l=6u          $ about 200 fF, tap to AGND with its wiring
 XMPLOW  low_supply     pbias          VDDA     VDDA     sg13_hv_pmos w=1u  l=4u          $ 1/16 of XMP3, 0.31 uA
 XMNLOW  low_supply     tap            AGND     AGND     sg13_hv_nmos w=2u  l=2u          $ W/L 1 sets the trip point
 XMPSOK  supply_ok      low_supply     VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
 XMNSOK  supply_ok      low_supply     AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ logic, 3.3 V gate length
 
 * ------------------------------------------------------------ BIASOK
-XMPOK1  biasok_n       EN             VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
+XMPOK1  biasok_n       en_buf         VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
 XMPOK2  biasok_n       sense          VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
 XMPOK3  biasok_n       supply_ok      VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
-XMNOK1  biasok_n       EN             nand_mid1 AGND    sg13_hv_nmos w=3u  l=0.6u        $ three in series
+XMNOK1  biasok_n       en_buf         nand_mid1 AGND    sg13_hv_nmos w=3u  l=0.6u        $ three in series
 XMNOK2  nand_mid1      sense          nand_mid2 AGND    sg13_hv_nmos w=3u  l=0.6u        $ three in series
 XMNOK3  nand_mid2      supply_ok      AGND     AGND     sg13_hv_nmos w=3u  l=0.6u        $ three in series
 XMPOK4  BIASOK         biasok_n       VDDA     VDDA     sg13_hv_pmos w=4u  l=0.5u        $ drives soft-start and non-overlap gates
@@ -73,6 +83,6 @@ XMNCB   IBCMP          nbias          AGND     AGND     sg13_hv_nmos w=8u  l=4u 
 XMNSS   softstart_bias nbias          AGND     AGND     sg13_hv_nmos w=1u  l=4u          $ 1/8 of XMN1, 0.63 uA
 XMPSSD  softstart_bias softstart_bias VDDA     VDDA     sg13_hv_pmos w=24u l=8u  ng=4    $ 192 um2 for 7 % matching
 XMPSS   IBSS           softstart_bias VDDA     VDDA     sg13_hv_pmos w=2u  l=8u          $ 1/12 of XMPSSD, 52 nA
-XMPOFF2 softstart_bias EN             VDDA     VDDA     sg13_hv_pmos w=1u  l=0.5u        $ switch
+XMPOFF2 softstart_bias en_buf         VDDA     VDDA     sg13_hv_pmos w=1u  l=0.5u        $ switch
 
 .ends cb_bias

@@ -17,7 +17,7 @@ XMNXTAIL  cross_tail nbias      AGND       AGND       sg13_hv_nmos w=25.6u l=4u 
 
 * The bias block sinks nothing while EN is low, so the mirror gate is pulled
 * to VDDA to keep every tail firmly off.
-XMPOFF    IBCMP      EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ switch only
+XMPOFF    IBCMP      en_buf     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ switch only
 
 * ---- preamplifier --------------------------------------------------------------
 * Each side is four 20 um2 units, drawn as a common centroid over two rows.
@@ -84,11 +84,15 @@ XMPMO     detect     mirror     VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5
 * Parking detect high makes the comparator wake with CMP low. Parked low, it woke with CMP
 * high before its bias was up, and that first GP pulse armed the low side into a pre-charged
 * output.
-XMPHOLD   detect     EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ parks detect high while disabled
+XMPHOLD   detect     en_buf     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ parks detect high while disabled
 
 * ---- enable and output ---------------------------------------------------------
-XMPENB    enb        EN         VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5u $ static enable, small
-XMNENB    enb        EN         AGND       AGND       sg13_hv_nmos w=1u    l=0.6u $ static enable, small
+* EN is read with a threshold near 1 V, as in the bias, so that an EN which sags with the supply
+* in a brown-out does not half-disable the tails and park the output.
+XMPENB    enb        EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=2u   $ weak, trips near 1 V
+XMNENB    enb        EN         AGND       AGND       sg13_hv_nmos w=2u    l=0.6u $ strong, trips near 1 V
+XMPENBUF  en_buf     enb        VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5u $ static enable, small
+XMNENBUF  en_buf     enb        AGND       AGND       sg13_hv_nmos w=1u    l=0.6u $ static enable, small
 XMPNOR1   nor_mid    enb        VDDA       VDDA       sg13_hv_pmos w=3u    l=0.5u $ series pair, light load on detect
 XMPNOR2   nor_out    detect     nor_mid    VDDA       sg13_hv_pmos w=3u    l=0.5u $ series pair, light load on detect
 XMNNOR1   nor_out    enb        AGND       AGND       sg13_hv_nmos w=0.75u l=0.6u $ holds CMP low while disabled

@@ -10,10 +10,11 @@ CINDER-BUCK review table
 ==========
 
 The plan was reviewed before any circuit existed, by reading and hand calculation, and a second
-reading of the plan added finding 10. Every finding below has its fix in the circuit or in a
-measurement, and a bench or test that shows it. The last column gives the result of that bench in
-the CI run named in the README (schematic, typical corner unless stated). A finding whose covering
-part is not built yet says so.
+reading of the plan added finding 10. Finding 11 was met in the comparator's own bench. Every
+finding has its fix in the circuit or in a measurement, and a bench or test that shows it. The
+last column gives the result of that bench in the CI run of commit 8d07cb6 on 2026-12-22, on the
+core extracted from its drawn layout (typical corner unless stated), except where it names another
+run. A finding whose covering part is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +121,81 @@ part is not built yet says so.
        that it works with SS or FB at 0 V), and the hysteresis moved to a small latch stage
        whose cross-coupled pair has its own tail. This changes the architecture of the
        comparator, and costs offset (about 1.3 % at VOUT, three sigma, against the 0.45 %
-       share). The change has not yet had a review of its own.
+       share). The plan's second review read the changed comparator (section 2), and the
+       latch stage was doubled once the core was drawn (design failures, section 1.2).
      - comparator bench (comparator_delay, comparator_window), eff at three corners,
        dc_error_mismatch
-     - Partly held. Delay 21.3 to 26.4 ns against 20 ns (pending), window 28.9 to 39.8 mV, efficiency 81.5 to 85.0 % at 30 mA.
+     - RESULT_11
+
+2 Review of the changed design
+==============================
+
+After the first circuit the comparator became a preamplifier with a latch stage (finding 11),
+BIASOK gained a supply monitor, and the plan added the soft-start hold at FB, the drawn core and
+new cases. The plan's second review read the specification, the revised plan and the changed
+blocks' netlists by hand calculation, without simulation, and reported findings 12 to 16. Each is
+entered below with its fix, the run that covers it and the result. Results are from the CI run
+named in section 1 unless the cell names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - 12
+     - A hold at FB alone can leave SS above REF after a brown-out: the parking device's
+       junction holds SS near 1.8 V and a switch to FB gated from 1.2 V has too little drive,
+       so the loop restarts on REF with FB 105 mV low (0.40 A typical, 0.47 A slow). A 10 us
+       EN-low pulse at 50 mA fails the same way.
+     - High
+     - SS is discharged to AGND at the start of every hold and while the supply monitor reports
+       VDDA low, and only then follows FB, with VDDA healthy (cb_softstart). A 35 fF capacitor
+       takes back half of the comparator's wake-up step on SS. EN is read by a skewed receiver
+       in the bias and the comparator, so a supply dip with EN lagging cannot half-disable
+       them (design failures, section 2).
+     - supply_dip, supply_dip_overshoot, supply_dip_hold, supply_dip_restart (50 mA, three
+       corners); supply_dip_light and its hold, overshoot and restart rows (10 mA, slow);
+       enable_pulse_restart, enable_pulse_overshoot (10 us EN low at 50 mA, fast)
+     - Held. RESULT_12
+   * - 13
+     - The core row as first written, both trip points within 1.2 V +- 3 %, cannot pass:
+       it needs the window plus twice the offset within 36 mV, and the window is allowed 50 mV.
+     - Medium
+     - The core row holds the midpoint of the two trip points within 1.2 V +- 1.5 % and the
+       window between them at 50 to 100 mV at VOUT.
+     - core bench (core_midpoint, core_window) in signoff/cb_core.toml at three corners, on the
+       extracted core
+     - Held. RESULT_13
+   * - 14
+     - The pre-charged restart droop has a floor near its 50 mV limit (about the window at FB
+       plus twice the SS and REF residue), and the bench released after 2 us of hold, before
+       SS had settled on FB, which adds 50 to 100 mV.
+     - Medium
+     - The startup bench releases from a settled hold, with SS preset to its held value at FB.
+       The hold leaves the comparator at its threshold, never above FB after a brown-out.
+     - restart_precharged, restart_precharged_droop from 1.2 V and 0.6 V at three corners
+     - Held. RESULT_14
+   * - 15
+     - CI runs past its 30-minute aim, about 290 CPU-min before extraction slows the loop.
+     - Low
+     - The dips start 1 us after their preset and their windows close 10 us after the slow
+       corner's first pulse; the new cases run at the corner that binds them, with the reason
+       in signoff/cinder_buck.toml; the soft-start fault waits for the model's short bench; no
+       row lost a corner.
+     - the CI time, written in each closing note
+     - Not met. RESULT_15
+   * - 16
+     - A swapped unit in the common centroid passes LVS, since every terminal keeps its net,
+       and no bench sees a gradient.
+     - Medium
+     - The planted layout fault is a wiring slip, one FB input unit's drain on the pre_ref
+       track, which fails LVS. The centroid order is held by a test of the script's row table.
+     - fault fb_drain_on_pre_ref in signoff/cb_core.toml; tests/test_layout.py (the centroid of
+       the A units equals that of the B units, and a swapped table fails)
+     - Held. The fault fails lvs. The test passes on the drawn table and fails on the swapped
+       one.

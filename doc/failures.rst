@@ -37,6 +37,15 @@ The following failures were met on cb_bias and cb_softstart.
      - The wells of its stacked PMOS diodes were tied to their drains, which forward-biased
        the source junctions.
      - Each well is tied to its own source.
+   * - SS was left up to 29 mV above FB at the end of a hold, more than half a window at the
+       fast corner.
+     - When the comparator wakes, its tail steps the SS input by +18 mV (slow) to +29 mV
+       (fast) through the SS devices' capacitance. FB loses the same step through the
+       divider, but SS keeps it.
+     - 35 fF from the hold node to SS takes back about half of the step, so SS starts 10 mV
+       (typical), 9.5 mV (slow) and 16 mV (fast) above FB. Opening the follow switch at EN
+       rising did not help (the step does not come through the switch), and 70 fF cancelled
+       the step but raised the pre-charged droop from 45.7 to 47.6 mV typical.
 
 1.2 Divider and comparator
 --------------------------
@@ -111,6 +120,48 @@ because the latch stage's own offset is divided only by the preamplifier gain of
 the latch area brought the delay back to 30 ns, so that was not taken. The specification's 3 %
 limit is held by the mismatch run (dc_error_mismatch), not by the budget.
 
+The drawn comparator met the following failures, each in the comparator's own bench on the
+extracted netlist unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Window of 24.3 mV at the slow corner once the 2u cross devices were split into 1u units
+       for their common centroid.
+     - The narrow-width effect weakened the cross pair.
+     - Cross units of 1.1u, and 2.2u after the latch stage was doubled.
+   * - First drawing: delay 84 ns and window 28.4 mV.
+     - The IBCMP column stood beside CMP (4.5 fF), so every CMP edge kicked every tail. The two
+       latch tracks were adjacent (21 fF) and narrow rows had long tracks to their columns.
+     - Supply columns between the analog and the logic columns, the latch stage in one row,
+       and rows aligned to the right, next to their columns.
+   * - Delay 36 ns extracted against 14 ns on the schematic at typical, so comparator_delay
+       missed 20 ns.
+     - Wiring on the latch, preamplifier-output and detect nodes adds about 14 ns, and the
+       comparator's edge kicked FB, REF, SS and the tail by 0.4 to 0.8 mV through the input
+       pair. The block bench drove FB through 10 kohm alone, which kept the kick.
+     - Attempt 1, the latch stage doubled (60 uA latch tail, 32 uA cross tail, 2.2u cross
+       units): 34.1 ns, window 41.0 mV. Attempt 2, layout alone (EN kept off IBCMP, the
+       preamplifier outputs parted from FB, REF and SS): 34.0 ns. Attempt 3, both together:
+       20.5 ns typical, 20.3 ns slow, 31.5 ns fast in the block bench, at a cost of about 48 uA.
+       Attempt 3 is kept. The comparator bench now drives FB at the core's port through
+       1 kohm, with Cc and the divider in place as in the loop, and gives 19.8 ns typical,
+       17.0 ns slow and 24.8 ns fast on the extracted core. With the enable receiver of
+       section 2 the same bench gives 20.01 ns typical, 17.65 ns slow and 24.81 ns fast
+       (signoff run of the bias and comparator rows on the circuits of the commit that added
+       the receiver). Typical and fast miss, and comparator_delay stays pending with those
+       figures.
+   * - The schematic without its wire loads stopped on its timestep in 2 of 30 mismatch seeds
+       at 44.8 us.
+     - The latch nodes without wiring, as in section 2.
+     - Not fixed on the schematic, because the schematic is no longer simulated in the loop.
+       The extracted netlist, with 25.7 and 26.8 fF on the latch nodes, ran 41 seeds without a
+       stop.
+
 1.3 Non-overlap generator and power switches
 --------------------------------------------
 
@@ -175,3 +226,125 @@ The following failures were met in the loop benches.
        every node to ground. The comparator's delay grew from about 17 ns to 21 to 26 ns.
        The startup bench still stopped once at 31 us with a 2 ns step limit, so it now runs
        with 1 ns, as the loop benches do.
+   * - The supply-dip rows measured nothing at typical and slow (il_peak_ma 0.003 mA).
+     - At 50 mA the restart comes 64 us (typical) to 80 us (slow) after the supply returns,
+       because SS restarts from 0 V, and the 60 us window ended before it.
+     - The dip starts 1 us after the preset, the window closes 10 us after the slow corner's
+       first pulse, and a row (supply_dip_restart) holds the first high-side pulse inside it.
+   * - A .meas of v(xdut.ss,xdut.fb) stopped the startup bench with "no such vector".
+     - Only single nodes were saved.
+     - A behavioural node in the bench carries SS less FB.
+   * - The bias bench, reading the bias in the drawn core through IBSS into the soft-start,
+       gave start_us of 6 us typical and 9.7 us slow, against 0.5 us on the schematic.
+     - The soft-start's enable-delay edge, 6 us after EN, glitched the IBSS current for a few
+       nanoseconds, and the figure takes the last time the current left its 10 % band.
+     - IBSS charges the soft-start's own capacitor in the bench, held empty by a bench device
+       while EN is low, so the figure is the bias's alone (0.5 to 1.6 us over the corners).
+   * - On the extracted core the 50 mA supply dip drew 1.03 A (typical) and 0.83 A (slow) at
+       its restart, with SS 1.44 V above FB when the supply returned (CI run of commit 8d07cb6).
+       The schematic had passed.
+     - EN follows the supply through the board's 1 kohm, while VDDA lags it behind 10 ohm and
+       100 nF, so in the dip EN sat up to 1.3 V below VDDA. The bias and the comparator read EN
+       at half of VDDA, so their shutdown clamps (XMPOFF1 on pbias, XMPOFF on IBCMP) turned half
+       on and the beta multiplier fell to its zero state. The detector node sense, with no
+       current either way, stayed stranded high behind its wiring, so BIASOK stayed high, the
+       unbiased comparator held CMP low, MN pulled VOUT to 0.1 V, and the loop restarted on REF.
+       The supply monitor's tap node (a 0.14 uA diode stack with 66 fF of wiring) also lagged a
+       1 us supply step.
+     - EN is read by a skewed inverter that trips near 1 V and is buffered, in the bias and in
+       the comparator, and every shutdown clamp and the BIASOK gate take the buffered enable.
+       Gate capacitors of 1:2 (XMPCUP, XMNCDN) make tap follow a third of a fast step. In a 1 us
+       step to 1.2 V the bias now keeps running and BIASOK falls at VDDA of about 1.6 V, at
+       typical and slow. A 2 pF capacitor from pbias to VDDA, tried first, did not stop the
+       collapse and was removed. With the receiver the 50 mA dip peaks at 181.6 to 200.4 mA
+       over the corners with SS 465 to 494 mV below FB as the supply returns, and the 10 mA
+       dip at slow at 174.4 mA with SS 577 mV below FB (signoff run of the startup rows alone
+       on the circuits of the same commit).
+   * - At the slow corner the extracted loop ran at 1.6 to 1.7 MHz, so its 12 us window held 19
+       whole periods and measure.py refused the run.
+     - The doubled latch stage raised the window at slow from about 29 to 41 mV, and the
+       frequency falls with it.
+     - The loop benches measure over 15 us, which holds 20 periods down to 1.45 MHz.
+
+3 Layout
+========
+
+The drawn core was checked with signoff's DRC and LVS, and its extracted netlist in the
+benches above. The failures below were met while it was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - LVS counted eleven NMOS where the schematic had three.
+     - The PCell's w is the total width, so a finger is w/ng tall, and the poly bar drawn at
+       the top of w missed the fingers.
+     - The bar is drawn at the top of a finger.
+   * - Resistor segments overlapped and shorted their ends.
+     - The PCell's SegmentSpacing is the pitch of its segments, not the space between them.
+     - SegmentSpacing is w + 1 um.
+   * - TGO.f (ThickGateOx width) at the gate bars, and TGO.e between devices 0.5 um apart.
+     - The added ThickGateOx over the bar was a narrow strip, and neighbouring devices left
+       narrow gaps.
+     - The ThickGateOx over the bar spans the device, and close gaps are filled.
+   * - NBL.a at ntap1 ties beside a PMOS well.
+     - A 1 um square tie, or one at the end of a well, leaves slivers of nBuLay.
+     - Ties are 1 x 2 um and stand one device in from the well's end.
+   * - LU.a and LU.b in long rows.
+     - P+ and N+ Activ more than 20 um from a tie.
+     - Ties at both ends of long devices and at least every 20 um.
+   * - M2.d at a net with one terminal in a row.
+     - The track was as short as its via pad (0.087 um2).
+     - Every track is at least 0.5 um long.
+   * - M1.b between the via pads of a diode or shorted dummy at L = 0.5 um.
+     - Gate and drain pads on one track stood 0.15 um apart.
+     - The gap is filled in Metal1.
+   * - Contact bars at the corners of the guard ring (CntB.a).
+     - The contacts of two sides overlapped at each corner.
+     - The contacts stop short of the corners.
+
+The extracted capacitance on the nodes that matter is compared below with the schematic's
+former estimates. The latch nodes carry more than the 20 fF that cured the timestep stops, and
+no loop run on the extracted core has stopped on its timestep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Node
+     - Estimate
+     - Extracted
+     - Largest couplings
+   * - latch_fb
+     - 20 fF
+     - 25.7 fF
+     - cross_tail 6.2 fF, latch_ref 5.4 fF
+   * - latch_ref
+     - 20 fF
+     - 26.8 fF
+     - cross_tail 6.4 fF, latch_fb 5.4 fF
+   * - FB
+     - 50 fF
+     - 79.9 fF
+     - AGND 45.7 fF, node A 19.2 fF, SW 0.002 fF
+   * - node A
+     - 50 fF
+     - 148 fF
+     - AGND 84.1 fF, VOUT 43.7 fF
+   * - detect
+     - 10 fF
+     - 21.0 fF
+     -
+   * - tail
+     - 20 fF
+     - 120 fF
+     - pre_fb 25.7 fF
+
+The FB load makes tau_c 1 % longer and the injected ramp at FB 2.3 % smaller (52.6 mV against
+53.9 mV at 2 MHz, typical). The bias's finger widths changed for the drawing (XMN1 to 4 um
+fingers, XMP3 and XMP4 to 4 um), and the narrow-width effect moved the reference current from
+5.04 to 4.86 uA on the schematic at typical (4.81 uA extracted).
+

@@ -57,23 +57,26 @@ def bias(drawing):
     # logic row
     logic = [
         ptap("TLOGIC1"),
-        nmos("XMNEN",   1, 0.6, 1, "en_n",           "EN",         "AGND"),
+        nmos("XMNEN",   2, 0.6, 1, "en_n",           "EN",         "AGND"),
+        nmos("XMNENB",  1, 0.6, 1, "en_buf",         "en_n",       "AGND"),
         nmos("XMNOFF1", 1, 0.6, 1, "nbias",          "en_n",       "AGND"),
         nmos("XMNOFF2", 1, 0.6, 1, "sense",          "en_n",       "AGND"),
         nmos("XMNK1",   1, 0.6, 1, "kick",           "en_n",       "AGND"),
         nmos("XMNK2",   1, 0.6, 1, "kick",           "sense",      "AGND"),
         nmos("XMNST",   1, 10,  1, "pbias",          "kick",       "nbias"),
         ptap("TLOGIC2"),
-        nmos("XMNDIV",  1, 0.6, 1, "divider_bottom", "EN",         "AGND"),
+        nmos("XMNDIV",  1, 0.6, 1, "divider_bottom", "en_buf",     "AGND"),
         nmos("XMNLOW",  2, 2,   1, "low_supply",     "tap",        "AGND"),
         nmos("XMNSOK",  1, 0.6, 1, "supply_ok",      "low_supply", "AGND"),
-        nmos("XMNOK1",  3, 0.6, 1, "biasok_n",       "EN",         "nand_mid1"),
+        nmos("XMNOK1",  3, 0.6, 1, "biasok_n",       "en_buf",     "nand_mid1"),
         nmos("XMNOK2",  3, 0.6, 1, "nand_mid1",      "sense",      "nand_mid2"),
         nmos("XMNOK3",  3, 0.6, 1, "nand_mid2",      "supply_ok",  "AGND"),
         nmos("XMNOK4",  2, 0.6, 1, "BIASOK",         "biasok_n",   "AGND"),
         ptap("TLOGIC3"),
+        nmos("XMNCDN",  6, 6,   1, "AGND",           "tap",        "AGND"),
+        ptap("TLOGIC4"),
     ]
-    logic_tracks = ["AGND", "EN", "en_n", "nbias", "sense", "kick", "pbias", "divider_bottom", "tap",
+    logic_tracks = ["AGND", "EN", "en_n", "en_buf", "nbias", "sense", "kick", "pbias", "divider_bottom", "tap",
                     "low_supply", "supply_ok", "nand_mid1", "nand_mid2", "biasok_n", "BIASOK"]
 
     # beta-multiplier resistors, the detector's copy at the end
@@ -101,20 +104,23 @@ def bias(drawing):
     # logic PMOS, and the supply monitor's stack in wells of its own
     switches = [
         ntap("TSWITCH1"),
-        pmos("XMPEN",   2, 0.5, 1, "en_n",           "EN",             "VDDA"),
-        pmos("XMPOFF1", 1, 0.5, 1, "pbias",          "EN",             "VDDA"),
-        pmos("XMPOFF2", 1, 0.5, 1, "softstart_bias", "EN",             "VDDA"),
+        pmos("XMPEN",   1, 2,   1, "en_n",           "EN",             "VDDA"),
+        pmos("XMPENB",  2, 0.5, 1, "en_buf",         "en_n",           "VDDA"),
+        pmos("XMPOFF1", 1, 0.5, 1, "pbias",          "en_buf",         "VDDA"),
+        pmos("XMPOFF2", 1, 0.5, 1, "softstart_bias", "en_buf",         "VDDA"),
         pmos("XMPK1",   1, 0.5, 1, "kick_stack",     "en_n",           "VDDA"),
         pmos("XMPK2",   1, 0.5, 1, "kick",           "sense",          "kick_stack"),
         pmos("XMPSOK",  2, 0.5, 1, "supply_ok",      "low_supply",     "VDDA"),
         ntap("TSWITCH2"),
-        pmos("XMPOK1",  2, 0.5, 1, "biasok_n",       "EN",             "VDDA"),
+        pmos("XMPOK1",  2, 0.5, 1, "biasok_n",       "en_buf",         "VDDA"),
         pmos("XMPOK2",  2, 0.5, 1, "biasok_n",       "sense",          "VDDA"),
         pmos("XMPOK3",  2, 0.5, 1, "biasok_n",       "supply_ok",      "VDDA"),
         pmos("XMPOK4",  4, 0.5, 1, "BIASOK",         "biasok_n",       "VDDA"),
         ntap("TSWITCH3"),
         pmos("XMPDIV1", 1, 20,  1, "divider_top",    "divider_top",    "VDDA"),
         ntap("TSWITCH4"),
+        pmos("XMPCUP",  5, 4,   1, "VDDA",           "tap",            "VDDA"),
+        ntap("TSWITCH5"),
         Gap(2.0),
         ntap("TDIVIDER1", "divider_top"),
         pmos("XMPDIV2", 1, 20, 1, "tap",            "tap",            "divider_top", b="divider_top"),
@@ -124,12 +130,12 @@ def bias(drawing):
         pmos("XMPDIV3", 1, 20, 1, "divider_bottom", "divider_bottom", "tap",         b="tap"),
         ntap("TDIVIDER4", "tap"),
     ]
-    switch_tracks = ["VDDA", "EN", "en_n", "pbias", "softstart_bias", "kick_stack", "kick", "sense",
+    switch_tracks = ["VDDA", "EN", "en_n", "en_buf", "pbias", "softstart_bias", "kick_stack", "kick", "sense",
                      "low_supply", "supply_ok", "biasok_n", "BIASOK", "divider_top", "tap", "divider_bottom"]
 
     columns = ["AGND", "VDDA", "EN", "IBCMP", "IBSS", "BIASOK", "en_n", "nbias", "pbias", "degeneration",
                "sense_source", "sense", "kick", "softstart_bias", "low_supply", "supply_ok", "tap",
-               "divider_bottom", "biasok_n"]
+               "divider_bottom", "biasok_n", "en_buf"]
     return RowCell(drawing, "cb_bias",
                    [(mirrors, mirror_tracks), (logic, logic_tracks), (resistors, resistor_tracks),
                     (sources, source_tracks), (switches, switch_tracks)],
@@ -329,7 +335,7 @@ def comparator_devices():
         "XMPNBIAS":  pmos(2, 2, "nbias", "IBCMP", "VDDA"),
         "XMNNBIAS":  nmos(4, 4, "nbias", "nbias", "AGND"),
         "XMNXTAIL":  nmos(25.6, 4, "cross_tail", "nbias", "AGND", ng=4),
-        "XMPOFF":    pmos(1, 0.5, "IBCMP", "EN", "VDDA"),
+        "XMPOFF":    pmos(1, 0.5, "IBCMP", "en_buf", "VDDA"),
 
         # latch stage
         "XMNLDFB":   nmos(2, 1, "latch_fb", "latch_fb", "AGND"),
@@ -340,11 +346,13 @@ def comparator_devices():
         "XMNOREF":   nmos(1.5, 1, "detect", "latch_ref", "AGND"),
         "XMPMD":     pmos(2, 0.5, "mirror", "mirror", "VDDA"),
         "XMPMO":     pmos(2, 0.5, "detect", "mirror", "VDDA"),
-        "XMPHOLD":   pmos(1, 0.5, "detect", "EN", "VDDA"),
+        "XMPHOLD":   pmos(1, 0.5, "detect", "en_buf", "VDDA"),
 
         # enable and output
-        "XMPENB":    pmos(2, 0.5, "enb", "EN", "VDDA"),
-        "XMNENB":    nmos(1, 0.6, "enb", "EN", "AGND"),
+        "XMPENB":    pmos(1, 2, "enb", "EN", "VDDA"),
+        "XMNENB":    nmos(2, 0.6, "enb", "EN", "AGND"),
+        "XMPENBUF":  pmos(2, 0.5, "en_buf", "enb", "VDDA"),
+        "XMNENBUF":  nmos(1, 0.6, "en_buf", "enb", "AGND"),
         "XMPNOR1":   pmos(3, 0.5, "nor_mid", "enb", "VDDA"),
         "XMPNOR2":   pmos(3, 0.5, "nor_out", "detect", "nor_mid"),
         "XMNNOR1":   nmos(0.75, 0.6, "nor_out", "enb", "AGND"),
@@ -405,11 +413,14 @@ def comparator(drawing):
                     "latch_tail", "nbias", "pre_fb", "pre_ref"]
 
     # output mirror and logic, mirror and detect nearest the columns
-    logic_row = ([ptap("TR10")] + [mos(name) for name in ("XMNINV2", "XMNINV1", "XMNENB", "XMNNOR1", "XMNNOR2")]
+    logic_row = ([ptap("TR10")] + [mos(name) for name in ("XMNINV2", "XMNINV1", "XMNENB", "XMNENBUF", "XMNNOR1",
+                                                          "XMNNOR2")]
                  + [ptap("TR11"), Gap(WELL_GAP), mos("XMPINV2"), ntap("TR12", "VDDA")]
-                 + [mos(name) for name in ("XMPINV1", "XMPENB", "XMPNOR1", "XMPNOR2", "XMPHOLD", "XMPMO")]
+                 + [mos(name) for name in ("XMPINV1", "XMPENB", "XMPENBUF", "XMPNOR1", "XMPNOR2", "XMPHOLD",
+                                           "XMPMO")]
                  + [ntap("TR13", "VDDA"), mos("XMPMD")])
-    logic_tracks = ["mirror", "VDDA", "detect", "AGND", "EN", "enb", "nor_mid", "nor_out", "inverted", "CMP"]
+    logic_tracks = ["mirror", "VDDA", "detect", "AGND", "EN", "en_buf", "enb", "nor_mid", "nor_out", "inverted",
+                    "CMP"]
 
     # bias mirror and preamplifier loads
     loads = {
@@ -423,7 +434,7 @@ def comparator(drawing):
                  for name in LOAD_ROW]
     load_row = ([mos("XMPOFF"), ntap("TR20", "VDDA"), mos("XMPTAIL1"), mos("XMPBIAS"), mos("XMPTAIL2")]
                 + [Gap(WELL_GAP), ptap("TR21")] + resistors)
-    load_tracks = ["EN", "VDDA", "IBCMP", "AGND", "tail", "pre_fb_mid", "pre_fb", "pre_common", "pre_ref",
+    load_tracks = ["en_buf", "VDDA", "IBCMP", "AGND", "tail", "pre_fb_mid", "pre_fb", "pre_common", "pre_ref",
                    "pre_ref_mid"]
 
     # Preamplifier rows carry a well tie inside each end dummy and one at the middle, which keeps
@@ -442,7 +453,7 @@ def comparator(drawing):
     block = RowCell(
         drawing, "cb_comparator", spacing=DEVICE_SPACING,
         rows=list(zip(rows, [latch_tracks, logic_tracks, load_tracks, preamp_tracks, preamp_tracks])),
-        columns=["FB", "REF", "SS", "tail", "pre_fb", "AGND", "pre_ref", "IBCMP", "VDDA", "EN", "mirror",
+        columns=["FB", "REF", "SS", "tail", "pre_fb", "AGND", "pre_ref", "IBCMP", "VDDA", "EN", "en_buf", "mirror",
                  "detect", "CMP"],
         ports=BLOCK_PORTS["comparator"])
     close_metal1_notches(drawing, block.cell)

@@ -12,8 +12,6 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["typical", "slow", "fast"]
-BEGIN = "<!-- results: begin -->"
-END = "<!-- results: end -->"
 
 
 def rows_of(limits):
@@ -55,8 +53,8 @@ def corners_of(row):
     return row.get("corners") or (["typical"] if row.get("samples") else CORNERS)
 
 
-def table(rows, values, run):
-    lines = [f"Figures from {run}, on the schematic.", "",
+def table(rows, values, run, source):
+    lines = [f"Figures from {run}, {source}.", "",
              "| Row | Limit | Typical | Slow | Fast | Met |", "|---|---|---|---|---|---|"]
     for row in rows:
         measured = values.get(row["name"], {})
@@ -76,20 +74,23 @@ def main(argv=None):
     parser.add_argument("values", help="values.csv of a signoff run")
     parser.add_argument("--limits", default="signoff/cinder_buck.limits.toml")
     parser.add_argument("--run", required=True, help="words that name the run")
+    parser.add_argument("--source", required=True, help="words that say which netlists made the figures")
+    parser.add_argument("--marker", default="results", help="the table's name in its marker lines")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
+    begin, end = f"<!-- {args.marker}: begin -->", f"<!-- {args.marker}: end -->"
     readme = Path(args.readme)
     text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        print(f"results_table.py: {readme} has no {BEGIN} ... {END} lines", file=sys.stderr)
+    if begin not in text or end not in text:
+        print(f"results_table.py: {readme} has no {begin} ... {end} lines", file=sys.stderr)
         return 1
     try:
-        body = table(rows_of(args.limits), values_of(args.values), args.run)
+        body = table(rows_of(args.limits), values_of(args.values), args.run, args.source)
     except (OSError, ValueError, KeyError) as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1
-    head, rest = text.split(BEGIN, 1)
-    readme.write_text(f"{head}{BEGIN}\n{body}\n{END}{rest.split(END, 1)[1]}")
+    head, rest = text.split(begin, 1)
+    readme.write_text(f"{head}{begin}\n{body}\n{end}{rest.split(end, 1)[1]}")
     return 0
 
 

@@ -14,6 +14,8 @@ into the feedback node, in phase with the inductor current, because the ceramic 
 gives almost no ripple of its own. Soft-start works on the reference side of the comparator, which
 sees the lower of REF and SS. A cross-coupled NAND latch on the sensed switch gates sets the dead
 times, and a low-side enable latch keeps MN off after every release until the first high-side pulse.
+While EN or BIASOK is low, SS is first discharged and then follows FB, so a release into a
+pre-charged output starts where the output is, and a brown-out restarts from 0 V.
 
 The blocks are connected as follows.
 
@@ -36,7 +38,7 @@ The blocks are connected as follows.
            |      |          VOUT     SW                  |
            |      +-------------------- IBSS -------------+
           AGND
-   cb_core (to be drawn) = cb_bias + cb_divider + cb_comparator
+   cb_core (drawn, DRC and LVS clean) = cb_bias + cb_divider + cb_comparator
 ```
 
 ## 2 Results
@@ -44,9 +46,12 @@ The blocks are connected as follows.
 The table gives every locked row of the specification with its limit and its figure at each
 corner. Typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with the wcs passives; fast is ff,
 3.6 V, 125 C with the bcs passives. Each figure is the worst over the row's loads at that corner,
-and dc_error_mismatch is the worst of ten fixed-seed mismatch samples at typical. The table is
-written by `tools/results_table.py` (`make table RUN=...`) from the run it names, and is not
-edited by hand. The design review's own rows and their figures are in `doc/design_review.rst`.
+and dc_error_mismatch is the worst of ten fixed-seed mismatch samples at typical. Every row is
+simulated with the core extracted from its drawn layout (capacitance only), and the soft-start,
+the non-overlap generator and the power switches on the schematic. startup_time and
+model_fsw_agreement are the model's rows, and the model is not built yet. The tables are written
+by `tools/results_table.py` (`make table RUN=...`) from the run they name, and are not edited by
+hand. The design review's own rows and their figures are in `doc/design_review.rst`.
 
 <!-- results: begin -->
 Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 56329e9 on 2026-12-22, on the schematic.
@@ -73,6 +78,13 @@ Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 5632
 | efficiency_typical | at least 80 % | 82.94 | not run | not run | stretch, yes |
 <!-- results: end -->
 
+The drawn core alone (`signoff/cb_core.toml`) passes the kit's DRC and LVS, and holds the core
+bench's two rows: the midpoint of its trip points at VOUT within 1.2 V +- 1.5 % and the window
+between them 50 to 100 mV.
+
+<!-- core: begin -->
+<!-- core: end -->
+
 Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`,
 which `make check` prints.
 
@@ -82,12 +94,21 @@ Two commands do all the work on a machine that has the tools of section 4.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the whole converter at the typical corner and 30 mA (the eff bench) and prints its figures |
-| `make check` | Runs the tests of the measurement code, then `signoff run signoff/cinder_buck.toml` whole, and prints `signoff/pending` |
+| `make sim` | Draws the core, then runs the whole converter at the typical corner and 30 mA (the eff bench) and prints its figures |
+| `make check` | Runs the tests of the measurement code and the layout tables, draws the core, then runs `signoff run` whole on `signoff/cb_core.toml` and `signoff/cinder_buck.toml`, and prints `signoff/pending` |
 
-`make check` fails unless the last line of the sign-off is SIGNOFF PASS or SIGNOFF OPEN. Only a
+`make check` fails unless the last line of each sign-off is SIGNOFF PASS or SIGNOFF OPEN. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
+
+Other targets are run by hand, outside CI.
+
+| Command | What it does |
+|---|---|
+| `make layout` | Writes `build/gds/cb_core.gds` from `layout/cb_core.py` (generated, never committed) |
+| `make crossings` | Runs each block's shortest bench at the crossings of the corners (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
+| `make picture` | Writes `doc/cb_core.png`, the drawn core, with `tools/core_picture.py` |
+| `make table RUN=...` | Writes the table of section 2 from the last `make check` |
 
 ## 4 Tools
 
@@ -96,9 +117,10 @@ make (`.ci/run` installs those).
 
 | Tool | Use |
 |---|---|
-| `signoff` | The project's sign-off: runs the benches at the three corners and holds each figure to the locked limits |
+| `signoff` | The project's sign-off: DRC, LVS and extraction of the drawn core, the benches at the three corners, each figure held to the locked limits, and the planted faults |
 | ngspice 45 with the kit's OSDI models | Every simulation |
-| IHP SG13G2 kit under `PDK_ROOT` | Device models of sg13_hv MOS, rhigh, rppd and cap_cmim |
+| KLayout 0.30 | Draws the core with the kit's PCells (`make layout`) |
+| IHP SG13G2 kit under `PDK_ROOT` | Device models of sg13_hv MOS, rhigh, rppd and cap_cmim, and the KLayout PCells (SG13_dev) |
 | Python 3 with NumPy | `benches/measure.py` and the tests |
 
 ## 5 Blocks
@@ -109,11 +131,11 @@ Each block is one subcircuit in `cells/`, with the ports below in this order.
 |---|---|---|
 | cb_bias | VDDA AGND EN IBCMP IBSS BIASOK | Beta multiplier on rppd, 5 uA reference, start-up leg, supply monitor, BIASOK |
 | cb_divider | VOUT SW FB AGND | 600 kohm + 600 kohm rhigh divider, Rr (rppd), Cr and Cc (cap_cmim) |
-| cb_comparator | VDDA AGND EN FB REF SS IBCMP CMP | PMOS input pair with SS clamp into rppd loads (gain 2.4), latch stage with a cross-coupled positive-feedback pair on its own tail, output inverters |
-| cb_softstart | VDDA AGND EN BIASOK IBSS SS | 52 nA into 11.4 pF, discharged while EN or BIASOK is low |
+| cb_comparator | VDDA AGND EN FB REF SS IBCMP CMP | PMOS input pair (4 + 4 units in a common centroid) with SS clamp into rppd loads (gain 2.4), latch stage with a cross-coupled positive-feedback pair on its own tail, output inverters |
+| cb_softstart | VDDA AGND EN BIASOK IBSS FB SS | 52 nA into 11.4 pF (two cap_cmim units), held by a discharge at the start of a hold and through a brown-out, then by following FB |
 | cb_nonoverlap | VDDP PGND EN BIASOK CMP GP GN | NAND latch on the sensed gates, tapered drivers, low-side enable latch |
 | cb_power | VDDP PGND SW GP GN | MP 6 mm at L = 0.5 um, MN 3 mm at L = 0.6 um |
-| cb_core | VDDA AGND EN VOUT SW REF SS IBSS BIASOK CMP | cb_bias, cb_divider and cb_comparator |
+| cb_core | VDDA AGND EN VOUT SW REF SS IBSS BIASOK CMP FB | cb_bias, cb_divider and cb_comparator, drawn by `layout/cb_core.py` |
 | cinder_buck | VDDA VDDP AGND PGND EN VREF VOUT SW | The macro |
 
 ## 6 Testbenches
@@ -124,16 +146,45 @@ through 1 kohm, and the inductor (0.1 ohm DCR, 829 ohm across it for the AC loss
 capacitor (10 mohm ESR) feed a resistive load. The loop benches start in regulation, with VOUT,
 SW, the ripple node and SS preset, and settle for 20 us before they measure.
 
+Every bench that holds the core instantiates cb_core, which signoff replaces with the netlist
+extracted from the drawn layout (capacitance only). The internal nets that a bench presets carry
+the extracted names (for example `xcore.xdivider_a`), so these benches run on the extracted core
+only.
+
 | Bench | Deck | Figures |
 |---|---|---|
 | reg, eff | `benches/loop.sp` with `benches/measure.py loop` | vout_error_pct, ripple_mv, fsw_mhz, period_spread_pct, efficiency_pct, iq_controller_ua, dead_rise_ns, dead_fall_ns, fb_ramp_mv, ss_ref_v, SW extremes, switch gate-source maxima |
-| startup | `benches/startup.sp` | il_peak_ma, vout_droop_mv, vout_highest_v in the 60 us after a release |
+| startup | `benches/startup.sp` | il_peak_ma, vout_droop_mv, vout_highest_v in a window after a release, first_pulse_us (the first high-side pulse after it), ss_fb_release_mv (SS less FB as BIASOK returns) |
 | shutdown | `benches/shutdown.sp` | ivdd_ua, from a transient with EN low |
-| bias | `benches/bias.sp` | start_us after EN and after a supply ramp, ss_rate_mv_us |
-| comparator | `benches/comparator.sp` | window_mv, window_low_cm_mv (against SS at 0.1 V), centre_mv, delay_ns |
+| bias | `benches/bias.sp` | start_us after EN and after a supply ramp, from the core's IBSS current into the soft-start capacitor, and ss_rate_mv_us on that capacitor |
+| comparator | `benches/comparator.sp` | window_mv, window_low_cm_mv (against SS at 0.1 V), centre_mv, delay_ns, with FB driven at the core's port through 1 kohm |
+| core | `benches/core.sp` | trip points at VOUT, their midpoint and the window, VOUT swept at 0.5 mV/us with SW held at VOUT (`signoff/cb_core.toml`) |
 | nonoverlap | `benches/nonoverlap.sp` with `benches/measure.py switching` | dead times and overlap into cb_power and a real SW node |
 | leakage | `benches/leakage.sp` | MP off-current per um at L = 0.5, 0.6, 0.8 and 1.0 um |
 
 Each dead-time figure is the smallest dead time of that edge over the window, unless the largest
 exceeds 10 ns, in which case it is the largest. The design review and its covering runs are in
 `doc/design_review.rst`, and the failures met on the way in `doc/failures.rst`.
+
+## 7 Layout
+
+The core (cb_bias, cb_divider and cb_comparator) is drawn by `layout/cb_core.py` with the kit's
+PCells. Devices stand in rows, and each net has one fixed Metal2 track in the channel above its
+row (`layout/rows.py`), so the drawing follows from the tables in the script, with no router. The
+comparator sits farthest from SW, which enters the divider at the core's right edge, and a ptap
+ring on AGND surrounds the core. The matching that the DC error needs is drawn as follows.
+
+| Devices | Arrangement |
+|---|---|
+| Preamplifier pair, 4 + 4 units | common centroid, ABBA over BAAB, with the SS units and their dummies in the same rows and a dummy at each end |
+| Latch PMOS pair, cross-coupled NMOS pair | each ABBA with dummies |
+| Preamplifier loads | interleaved, the shared resistor beside them |
+| Divider, 8 + 8 rhigh units | interleaved in the schematic's order, a dummy at each end |
+| Cr and Cc | cap_cmim arrays beside the divider, their top plates on node A and FB, away from SW |
+
+`tests/test_layout.py` holds the centroid order, because a swapped unit keeps every net and so
+passes LVS. The picture below is written by `make picture` (`tools/core_picture.py`) from the
+layout that `make layout` draws.
+
+![cb_core, drawn](doc/cb_core.png)
+
