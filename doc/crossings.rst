@@ -65,7 +65,10 @@ other blocks on the schematic.
 The benches are those of the blocks: bias (start-up of the bias, read through IBSS), comparator
 (window and delay in the drawn core), core (trip points at VOUT), nonoverlap (dead times into
 cb_power) and eff (the whole loop at 30 mA). The run was made by the following command on commit
-8d07cb6, and took 23.5 minutes on 8 cores shared with a CI run.
+2a89b42 on 2026-12-23, and took 12.1 minutes on 8 cores with nothing else running. Signoff noted
+that an operating point of the core bench converged only by ngspice's transient fallback. That
+point only sets where the slow sweep of VOUT starts, and the bench found both trip points at every
+crossing.
 
 ::
 
@@ -92,12 +95,12 @@ the supply-ramp case.
      - slow_bcs
    * - bias start_us
      - at most 10 us
-     - 0.55, 0.34
-     - 0.37, 0
-     - 0.58, 1.45
-     - 0.47, 1.12
-     - 0.31, 1.98
-     - 0.63, 0.38
+     - 0.50, 0.41
+     - 0.33, 0.08
+     - 0.53, 1.52
+     - 0.43, 1.18
+     - 0.25, 2.04
+     - 0.60, 0.38
    * - comparator window_mv
      - 25 to 50 mV
      - 29.8
@@ -108,12 +111,12 @@ the supply-ramp case.
      - 48.0
    * - comparator delay_ns
      - at most 20 ns
-     - **27.8**
-     - **25.0**
-     - **21.2**
-     - 18.8
      - **28.1**
-     - 14.9
+     - **25.2**
+     - **21.8**
+     - 19.6
+     - **28.6**
+     - 15.4
    * - core midpoint_v
      - 1.182 to 1.218 V
      - 1.200
@@ -161,7 +164,7 @@ the supply-ramp case.
      - 0.23
      - 0.22
      - 0.32
-     - 0.15
+     - 0.14
    * - eff efficiency_pct, 30 mA
      - at least 75 %
      - 80.2
@@ -172,7 +175,7 @@ the supply-ramp case.
      - 84.1
    * - eff dead times, 30 mA
      - 1 to 10 ns
-     - 4.16, 4.35
+     - 4.15, 4.35
      - 3.70, 3.78
      - 2.68, 2.70
      - 2.68, 2.71
@@ -183,7 +186,7 @@ the supply-ramp case.
      - 2.04
      - 2.75
      - 1.87
-     - 2.29
+     - 2.28
      - 2.38
      - 2.13
 
@@ -192,9 +195,9 @@ the supply-ramp case.
 
 Two figures miss their rows at the crossings, and both are listed in signoff/pending.
 
-The comparator's delay misses 20 ns at four crossings, up to 28.1 ns at fast_wcs. It misses at
-the fast sign-off corner as well (24.8 ns), and has its own pending row with three recorded
-attempts. The converter still switches at 1.87 to 2.75 MHz with the dead times and DC error
+The comparator's delay misses 20 ns at four crossings, up to 28.6 ns at fast_wcs. It misses at
+the fast and typical sign-off corners as well (24.8 ns and 20.01 ns), and has its own pending row
+with three recorded attempts. The converter still switches at 1.87 to 2.75 MHz with the dead times and DC error
 above, so the delay costs frequency, not function.
 
 The core's window at VOUT is 47.6 mV at fast_wcs, against the 50 mV floor of the core row.
