@@ -12,7 +12,7 @@ CINDER-BUCK review table
 The plan was reviewed before any circuit existed, by reading and hand calculation, and a second
 reading of the plan added finding 10. Finding 11 was met in the comparator's own bench. Every
 finding has its fix in the circuit or in a measurement, and a bench or test that shows it. The
-last column gives the result of that bench in the CI run of commit 8d07cb6 on 2026-12-22, on the
+last column gives the result of that bench in the CI run of commit 435d1bf on 2026-12-23, on the
 core extracted from its drawn layout (typical corner unless stated), except where it names another
 run. A finding whose covering part is not built yet says so.
 
@@ -34,7 +34,8 @@ run. A finding whose covering part is not built yet says so.
      - Divider legs of 600 kohm and Cc of 8 pF give tau_c = 2.4 us typical and at least
        1.1 us fast, so the reach stays above three windows.
      - reg and eff at three corners (fsw_mhz, fb_ramp_mv), comparator bench (window_mv)
-     - Held. fsw_mhz 2.16 to 2.62 and fb_ramp_mv printed at three corners. The comparator window is 28.9 to 39.8 mV.
+     - Held. fsw_mhz 1.74 to 2.82 and fb_ramp_mv 46.6 to 51.5 over the loads at three
+       corners. The comparator window is 32.2 to 41.1 mV.
    * - 2
      - The non-overlap latch fed GN itself to the GP side, so both switches conducted
        (about 2 A), and sensing at VDDP/2 gave only 1.0 to 1.3 ns of dead time.
@@ -43,7 +44,8 @@ run. A finding whose covering part is not built yet says so.
        skewed sense inverters (1.0 V and VDDP - 1.0 V) and about 2 ns of delay in each path.
      - nonoverlap bench (nonoverlap_dead_rise, nonoverlap_dead_fall, nonoverlap_overlap),
        eff (dead_time_rise, dead_time_fall, overlap)
-     - Held. Dead times 2.5 to 3.2 ns on both edges at three corners, with no overlap, in both benches.
+     - Held. Dead times 2.5 to 3.2 ns on both edges at three corners, with no overlap, in both
+       benches.
    * - 3
      - EN rising into a pre-charged output restarts soft-start from 0 V, CMP is low, and MN
        pulls the output down with -0.8 to -1.0 A in the inductor.
@@ -52,7 +54,8 @@ run. A finding whose covering part is not built yet says so.
        pulse. il_peak_ma is the largest absolute inductor current.
      - startup bench from VOUT = 1.2 V and 0.6 V (restart_precharged,
        restart_precharged_droop)
-     - Held. il_peak_ma at most 198 mA (fast, from 0.6 V). The droop row misses (121 mV from 1.2 V), which is the load discharging the output while SS climbs, and is pending.
+     - Held. il_peak_ma at most 196.9 mA (fast, from 0.6 V). The droop from 1.2 V is 47.1 mV
+       typical, 45.0 mV slow and 41.8 mV fast against 50 mV, after the hold of finding 12.
    * - 4
      - A supply dip or power cycle with EN held high leaves SS charged, and the loop restarts
        without soft-start (1.9 to 2.4 A, VOUT to 1.35 to 1.55 V).
@@ -62,7 +65,8 @@ run. A finding whose covering part is not built yet says so.
      - startup bench with a 10 us supply ramp and SS at 0.45 V (supply_ramp_restart,
        supply_ramp_overshoot), and with a dip to 1.2 V for 20 us at 50 mA (supply_dip,
        supply_dip_overshoot)
-     - Held. Ramp case 142 to 190 mA and at most 0.80 V. Dip case at most 217 mA and 1.203 V.
+     - Held. Ramp case 173 to 187 mA and at most 0.74 V. Dip case at most 200.4 mA and
+       1.201 V.
    * - 5
      - start_us defined as "within 10 % of final" passes a bias that never starts, and a loop
        bench that leaves SS at 0 V regulates to nothing.
@@ -71,7 +75,8 @@ run. A finding whose covering part is not built yet says so.
        5 uA and BIASOK is high. Loop benches preset SS and print SS - REF.
      - bias bench (bias_startup), loop_preset rows. The planted fault of a start-up leg
        that never fires is not built yet.
-     - Held. start_us 0 to 0.19 us, printed only with the current and BIASOK in range. SS - REF at least 1.96 V. The planted dead start-up leg fails bias_startup.
+     - Held. start_us 0.23 to 1.71 us, printed only with the current and BIASOK in range.
+       SS - REF at least 1.96 V. The planted dead start-up leg fails bias_startup.
    * - 6
      - During the dead time SW swings to VDDP + 0.8 V, and minimum-length devices are not
        rated for 3.3 V between gate and source.
@@ -79,7 +84,8 @@ run. A finding whose covering part is not built yet says so.
      - L of at least 0.6 um (NMOS) and 0.5 um (PMOS) wherever a gate sees the supply. The
        eff bench prints the SW extremes and each switch's largest gate-source voltage.
      - eff (switch_node_stress, sw_min_v, vgs_mp_max_v, vgs_mn_max_v)
-     - Held. SW at most 4.29 V (fast). Each switch's gate-source voltage reaches the supply, 3.6 V at fast, which the datasheet must state.
+     - Held. SW at most 4.25 V (fast). Each switch's gate-source voltage reaches the supply,
+       3.63 V at fast, which the datasheet must state.
    * - 7
      - A 5 mm MP was estimated to leak 2.9 to 7 uA at ff, 125 C and 3.6 V, with 1 to 3 uA
        more from the last driver stages, against the 5 uA limit.
@@ -95,14 +101,16 @@ run. A finding whose covering part is not built yet says so.
      - Divider legs of 600 kohm at w = 2 um, an input pair of at least 80 um2 a side and
        loads of at least 100 um2.
      - dc_error_mismatch (10 seeds at typical). The model's DC budget is not built yet.
-     - Held on the schematic. Worst of ten seeds 1.36 % against 3 %. The comparator's offset exceeds its share (finding 11).
+     - Held on the extracted core. Worst of ten seeds 1.14 % against 3 %. The comparator's
+       offset exceeds its share (finding 11).
    * - 9
      - The bias current falls to 0.58 of typical at the slow corner, so SS at 3.3 mV/us
        reaches REF only at about 340 us and the output settles close to 400 us.
      - Medium
      - SS at about 4.5 mV/us typical.
      - bias bench (ss_rate_mv_us). The model's settle_us is not built yet.
-     - Bias side held. ss_rate_mv_us about 4.5 typical. The model is not built.
+     - Bias side held. ss_rate_mv_us 4.41 typical, 3.12 slow, 6.97 fast. The model is not
+       built.
    * - 10
      - The dead-time figure was the smallest over the window, so a cycle with 12 ns passed
        the 10 ns limit unseen.
@@ -125,7 +133,9 @@ run. A finding whose covering part is not built yet says so.
        latch stage was doubled once the core was drawn (design failures, section 1.2).
      - comparator bench (comparator_delay, comparator_window), eff at three corners,
        dc_error_mismatch
-     - RESULT_11
+     - Partly held. Delay 20.01 ns typical, 17.65 ns slow, 24.81 ns fast against 20 ns
+       (pending after three recorded attempts), window 32.2 to 41.1 mV, efficiency 81.4 to
+       82.7 % at 30 mA.
 
 2 Review of the changed design
 ==============================
@@ -161,7 +171,10 @@ named in section 1 unless the cell names another run.
      - supply_dip, supply_dip_overshoot, supply_dip_hold, supply_dip_restart (50 mA, three
        corners); supply_dip_light and its hold, overshoot and restart rows (10 mA, slow);
        enable_pulse_restart, enable_pulse_overshoot (10 us EN low at 50 mA, fast)
-     - Held. RESULT_12
+     - Held. 50 mA dip: 181.6 to 200.4 mA, VOUT at most 1.201 V, SS 465 to 494 mV below FB
+       as the supply returns, first pulse 46.6 to 82.4 us into the 100 us window. 10 mA dip at
+       slow: 174.4 mA, 1.203 V, SS 577 mV below FB, first pulse at 149.9 us of 165 us. EN
+       low for 10 us at 50 mA, fast: 179.1 mA, at most 1.200 V.
    * - 13
      - The core row as first written, both trip points within 1.2 V +- 3 %, cannot pass:
        it needs the window plus twice the offset within 36 mV, and the window is allowed 50 mV.
@@ -170,7 +183,9 @@ named in section 1 unless the cell names another run.
        window between them at 50 to 100 mV at VOUT.
      - core bench (core_midpoint, core_window) in signoff/cb_core.toml at three corners, on the
        extracted core
-     - Held. RESULT_13
+     - Held. Midpoint 1.200 V at three corners, window 79.2 mV typical, 77.1 mV slow,
+       62.4 mV fast. At the crossing of fast process with wcs passives the window is 47.6 mV
+       (corner crossings; listed in signoff/pending).
    * - 14
      - The pre-charged restart droop has a floor near its 50 mV limit (about the window at FB
        plus twice the SS and REF residue), and the bench released after 2 us of hold, before
@@ -179,7 +194,8 @@ named in section 1 unless the cell names another run.
      - The startup bench releases from a settled hold, with SS preset to its held value at FB.
        The hold leaves the comparator at its threshold, never above FB after a brown-out.
      - restart_precharged, restart_precharged_droop from 1.2 V and 0.6 V at three corners
-     - Held. RESULT_14
+     - Held. Droop from 1.2 V 47.1 mV typical, 45.0 mV slow, 41.8 mV fast; from 0.6 V at
+       most 6.8 mV. il_peak_ma at most 196.9 mA.
    * - 15
      - CI runs past its 30-minute aim, about 290 CPU-min before extraction slows the loop.
      - Low
@@ -188,7 +204,10 @@ named in section 1 unless the cell names another run.
        in signoff/cinder_buck.toml; the soft-start fault waits for the model's short bench; no
        row lost a corner.
      - the CI time, written in each closing note
-     - Not met. RESULT_15
+     - Not met. The CI run took 68.7 minutes on 8 cores. Its 29 loop runs on the extracted
+       core took 8 to 10 minutes each (about 270 CPU-minutes, ten mismatch seeds at two loads
+       among them), and the 50 mA dips, whose 100 us windows the slow corner needs, 11 to 22
+       minutes each.
    * - 16
      - A swapped unit in the common centroid passes LVS, since every terminal keeps its net,
        and no bench sees a gradient.

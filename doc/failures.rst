@@ -152,9 +152,9 @@ extracted netlist unless stated.
        1 kohm, with Cc and the divider in place as in the loop, and gives 19.8 ns typical,
        17.0 ns slow and 24.8 ns fast on the extracted core. With the enable receiver of
        section 2 the same bench gives 20.01 ns typical, 17.65 ns slow and 24.81 ns fast
-       (signoff run of the bias and comparator rows on the circuits of the commit that added
-       the receiver). Typical and fast miss, and comparator_delay stays pending with those
-       figures.
+       (signoff run of the bias and comparator rows alone, on the circuits of commit 2a89b42,
+       which added the receiver). Typical and fast miss, and comparator_delay stays pending
+       with those figures.
    * - The schematic without its wire loads stopped on its timestep in 2 of 30 mismatch seeds
        at 44.8 us.
      - The latch nodes without wiring, as in section 2.
@@ -254,12 +254,13 @@ The following failures were met in the loop benches.
      - EN is read by a skewed inverter that trips near 1 V and is buffered, in the bias and in
        the comparator, and every shutdown clamp and the BIASOK gate take the buffered enable.
        Gate capacitors of 1:2 (XMPCUP, XMNCDN) make tap follow a third of a fast step. In a 1 us
-       step to 1.2 V the bias now keeps running and BIASOK falls at VDDA of about 1.6 V, at
+       step to 1.2 V (a transient of the core alone, run by hand and not kept) the bias now
+       keeps running and BIASOK falls at VDDA of about 1.6 V, at
        typical and slow. A 2 pF capacitor from pbias to VDDA, tried first, did not stop the
        collapse and was removed. With the receiver the 50 mA dip peaks at 181.6 to 200.4 mA
        over the corners with SS 465 to 494 mV below FB as the supply returns, and the 10 mA
        dip at slow at 174.4 mA with SS 577 mV below FB (signoff run of the startup rows alone
-       on the circuits of the same commit).
+       on the circuits of commit 2a89b42).
    * - At the slow corner the extracted loop ran at 1.6 to 1.7 MHz, so its 12 us window held 19
        whole periods and measure.py refused the run.
      - The doubled latch stage raised the window at slow from about 29 to 41 mV, and the

@@ -54,28 +54,28 @@ by `tools/results_table.py` (`make table RUN=...`) from the run they name, and a
 hand. The design review's own rows and their figures are in `doc/design_review.rst`.
 
 <!-- results: begin -->
-Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 56329e9 on 2026-12-22, on the schematic.
+Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 435d1bf on 2026-12-23, with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic.
 
 | Row | Limit | Typical | Slow | Fast | Met |
 |---|---|---|---|---|---|
-| regulation_typical | at most 3 % | 0.2269 | not run | not run | yes |
-| regulation | at most 3 % | 0.2269 | 0.1568 | 0.2907 | yes |
-| dc_error | at most 3 % | 0.2315 | 0.159 | 0.3017 | yes |
-| dc_error_mismatch | at most 3 % | 1.358 | not run | not run | yes |
-| ripple | at most 40 mV | 2.469 | 2.178 | 2.148 | yes |
-| efficiency | at least 75 % | 82.94 | 85.01 | 81.47 | yes |
-| dead_time_rise | at least 1 and at most 10 ns | 2.684 | 2.658 | 3.032 | yes |
-| dead_time_fall | at least 1 and at most 10 ns | 2.707 | 2.539 | 3.153 | yes |
-| inrush_peak | at most 300 mA | 163.8 | 141.9 | 198.6 | yes |
+| regulation_typical | at most 3 % | 0.226 | not run | not run | yes |
+| regulation | at most 3 % | 0.226 | 0.1601 | 0.3262 | yes |
+| dc_error | at most 3 % | 0.2325 | 0.1623 | 0.342 | yes |
+| dc_error_mismatch | at most 3 % | 1.138 | not run | not run | yes |
+| ripple | at most 40 mV | 2.733 | 3.456 | 1.965 | yes |
+| efficiency | at least 75 % | 82.33 | 82.71 | 81.35 | yes |
+| dead_time_rise | at least 1 and at most 10 ns | 2.683 | 2.656 | 3.034 | yes |
+| dead_time_fall | at least 1 and at most 10 ns | 2.703 | 2.53 | 3.156 | yes |
+| inrush_peak | at most 300 mA | 173 | 187.1 | 181.3 | yes |
 | startup_time | at most 400 us | no figure | no figure | no figure | no |
-| shutdown_current | at most 5 uA | not run | not run | 0.6545 | yes |
-| quiescent_current | at most 200 uA | 85.07 | not run | not run | yes |
+| shutdown_current | at most 5 uA | not run | not run | 0.6549 | yes |
+| quiescent_current | at most 200 uA | 122.1 | not run | not run | yes |
 | model_fsw_agreement | at most 20 % | no figure | no figure | no figure | no |
-| switching_regularity | at most 20 % | 0.03045 | 0.03771 | 0.03419 | yes |
-| bias_startup | at most 10 us | 0.1834 | 0.1935 | 0.188 | yes |
-| fsw_range | at least 1.5 and at most 3 MHz | 2.163 | 2.307 | 2.619 | stretch, yes |
-| fsw_range_30ma | at least 1.5 and at most 3 MHz | 2.174 | 2.306 | 2.604 | stretch, yes |
-| efficiency_typical | at least 80 % | 82.94 | not run | not run | stretch, yes |
+| switching_regularity | at most 20 % | 0.06121 | 0.06384 | 0.02238 | yes |
+| bias_startup | at most 10 us | 1.36 | 0.7513 | 1.713 | yes |
+| fsw_range | at least 1.5 and at most 3 MHz | 2.043 | 1.736 | 2.817 | stretch, yes |
+| fsw_range_30ma | at least 1.5 and at most 3 MHz | 2.054 | 1.739 | 2.803 | stretch, yes |
+| efficiency_typical | at least 80 % | 82.33 | not run | not run | stretch, yes |
 <!-- results: end -->
 
 The drawn core alone (`signoff/cb_core.toml`) passes the kit's DRC and LVS, and holds the core
@@ -83,10 +83,18 @@ bench's two rows: the midpoint of its trip points at VOUT within 1.2 V +- 1.5 % 
 between them 50 to 100 mV.
 
 <!-- core: begin -->
+Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 435d1bf on 2026-12-23, on the core extracted from its drawn layout.
+
+| Row | Limit | Typical | Slow | Fast | Met |
+|---|---|---|---|---|---|
+| core_midpoint | at least 1.182 and at most 1.218 V | 1.2 | 1.2 | 1.2 | yes |
+| core_window | at least 50 and at most 100 mV | 79.19 | 77.12 | 62.38 | yes |
 <!-- core: end -->
 
-Rows not yet met, and parts not yet built, are listed with their reasons in `signoff/pending`,
-which `make check` prints.
+Each block's shortest bench was also run at the crossings of the corners (slow process hot, fast
+process at 3.0 V, the wcs and bcs passives against the other process corners), outside CI, and
+`doc/crossings.rst` gives every figure with the run that made it. Rows not yet met, and parts not
+yet built, are listed with their reasons in `signoff/pending`, which `make check` prints.
 
 ## 3 Use
 
@@ -95,7 +103,7 @@ Two commands do all the work on a machine that has the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make sim` | Draws the core, then runs the whole converter at the typical corner and 30 mA (the eff bench) and prints its figures |
-| `make check` | Runs the tests of the measurement code and the layout tables, draws the core, then runs `signoff run` whole on `signoff/cb_core.toml` and `signoff/cinder_buck.toml`, and prints `signoff/pending` |
+| `make check` | Runs the unit tests (the measurement code, the layout tables, the results table), draws the core, then runs `signoff run` whole on `signoff/cb_core.toml` and `signoff/cinder_buck.toml`, and prints `signoff/pending` |
 
 `make check` fails unless the last line of each sign-off is SIGNOFF PASS or SIGNOFF OPEN. Only a
 last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -144,7 +152,8 @@ Every bench includes `benches/board.inc`, the board: the supply feeds VDDP throu
 10 uF and VDDA through 10 ohm with 100 nF, VREF is 0.6 V through 10 kohm, EN has a 10 ns edge
 through 1 kohm, and the inductor (0.1 ohm DCR, 829 ohm across it for the AC loss) and the output
 capacitor (10 mohm ESR) feed a resistive load. The loop benches start in regulation, with VOUT,
-SW, the ripple node and SS preset, and settle for 20 us before they measure.
+SW, the ripple node and SS preset, settle for 20 us, and then measure over 15 us, which holds at
+least 20 whole periods down to 1.45 MHz.
 
 Every bench that holds the core instantiates cb_core, which signoff replaces with the netlist
 extracted from the drawn layout (capacitance only). The internal nets that a bench presets carry
