@@ -196,16 +196,21 @@ the supply-ramp case.
 Two figures miss their rows at the crossings, and both are listed in signoff/pending.
 
 The comparator's delay misses 20 ns at four crossings, up to 28.6 ns at fast_wcs. It misses at
-the fast and typical sign-off corners as well (24.8 ns and 20.01 ns), and has its own pending row
-with three recorded attempts. The converter still switches at 1.87 to 2.75 MHz with the dead times and DC error
-above, so the delay costs frequency, not function.
+the fast and typical sign-off corners as well (24.8 ns and 20.01 ns), and has its own pending
+row with three recorded attempts. The converter still switches at 1.87 to 2.75 MHz with the
+dead times and DC error above, so the delay costs frequency, not function.
 
 The core's window at VOUT is 47.6 mV at fast_wcs, against the 50 mV floor of the core row.
-The comparator's own window there is 25.5 mV at FB, which meets its 25 mV floor. The window
-falls as the preamplifier's rppd loads rise (wcs), because its gain rises with them, and it is
-lowest where that meets the hot, fast latch. The core bench sweeps VOUT at 0.5 mV/us, and the
-injection high-pass moves each trip point about 1.2 mV inward, so the static window there is
-close to 50 mV. Over the crossings the window spans 25.5 to 48.0 mV at FB, nearly the whole
-allowed range, so it cannot be moved up without crossing 50 mV at slow_bcs. It is kept as a
-listed miss (crossing_fast_wcs_window) rather than a row, because signoff's corners cannot carry
-a passive corner apart from the process.
+The comparator's own window there is 25.5 mV at FB, which meets its 25 mV floor. At each
+process corner the window at FB is smaller with the wcs passives than with the bcs ones: 37.8
+against 45.0 mV at typical, 40.6 against 48.0 mV at slow (the sign-off slow corner against
+slow_bcs) and 25.5 against 32.2 mV at fast (fast_wcs against the sign-off fast corner). Why the
+passives move it has not been established by a run: the rppd loads set the preamplifier's gain,
+but the beta multiplier's current, set by rppd too, should cancel much of that by hand
+estimate, and the latch's own hysteresis follows its current. The core bench sweeps VOUT at
+0.5 mV/us, and the injection high-pass moves each trip point about 1.2 mV inward, so the static
+window there is close to 50 mV. Over the crossings the window spans 25.5 to 48.0 mV at FB,
+nearly the whole allowed range, so it cannot be moved up without crossing 50 mV at slow_bcs. It
+is kept as a listed miss (crossing_fast_wcs_window) in signoff/pending, because the crossings run
+outside CI and signoff/cb_core.toml holds the lock's three corners. No attempt to mend it has
+been recorded yet.
