@@ -5,11 +5,11 @@
 .subckt cb_bias VDDA AGND EN IBCMP IBSS BIASOK
 
 * ------------------------------------------------------------ enable
-* EN is read with a threshold near 1 V and buffered, because in a brown-out EN can sag with the
+* EN is read with a threshold near 0.9 V and buffered, because in a brown-out EN can sag with the
 * supply ahead of VDDA. Read at half of VDDA, EN turned the shutdown clamps half on, the loop
 * fell to its zero state and sense stayed stranded high, so BIASOK never fell.
-XMNEN   en_n           EN             AGND     AGND     sg13_hv_nmos w=2u  l=0.6u        $ strong, trips near 1 V
-XMPEN   en_n           EN             VDDA     VDDA     sg13_hv_pmos w=1u  l=2u          $ weak, trips near 1 V
+XMNEN   en_n           EN             AGND     AGND     sg13_hv_nmos w=2u  l=0.6u        $ strong, trips near 0.9 V
+XMPEN   en_n           EN             VDDA     VDDA     sg13_hv_pmos w=1u  l=2u          $ weak, trips near 0.9 V
 XMNENB  en_buf         en_n           AGND     AGND     sg13_hv_nmos w=1u  l=0.6u        $ logic, 3.3 V gate length
 XMPENB  en_buf         en_n           VDDA     VDDA     sg13_hv_pmos w=2u  l=0.5u        $ logic, 3.3 V gate length
 

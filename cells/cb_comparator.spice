@@ -87,10 +87,10 @@ XMPMO     detect     mirror     VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5
 XMPHOLD   detect     en_buf     VDDA       VDDA       sg13_hv_pmos w=1u    l=0.5u $ parks detect high while disabled
 
 * ---- enable and output ---------------------------------------------------------
-* EN is read with a threshold near 1 V, as in the bias, so that an EN which sags with the supply
+* EN is read with a threshold near 0.9 V, as in the bias, so that an EN which sags with the supply
 * in a brown-out does not half-disable the tails and park the output.
-XMPENB    enb        EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=2u   $ weak, trips near 1 V
-XMNENB    enb        EN         AGND       AGND       sg13_hv_nmos w=2u    l=0.6u $ strong, trips near 1 V
+XMPENB    enb        EN         VDDA       VDDA       sg13_hv_pmos w=1u    l=2u   $ weak, trips near 0.9 V
+XMNENB    enb        EN         AGND       AGND       sg13_hv_nmos w=2u    l=0.6u $ strong, trips near 0.9 V
 XMPENBUF  en_buf     enb        VDDA       VDDA       sg13_hv_pmos w=2u    l=0.5u $ static enable, small
 XMNENBUF  en_buf     enb        AGND       AGND       sg13_hv_nmos w=1u    l=0.6u $ static enable, small
 XMPNOR1   nor_mid    enb        VDDA       VDDA       sg13_hv_pmos w=3u    l=0.5u $ series pair, light load on detect

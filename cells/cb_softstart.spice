@@ -18,8 +18,8 @@ XMNRUN  run           hold      AGND          AGND  sg13_hv_nmos w=1u  l=0.6u  $
 * 1.7 us typical, 0.8 us fast, 2.8 us slow) outlasts the 0.2 us between EN and BIASOK rising, so a
 * release into a pre-charged output keeps the value held at FB. EN is read with a low threshold,
 * so that an EN that sags with the supply still reads high.
-XMPEI   en_n          EN        VDDA          VDDA  sg13_hv_pmos w=1u  l=2u    $ weak, trips near 1 V
-XMNEI   en_n          EN        AGND          AGND  sg13_hv_nmos w=2u  l=0.6u  $ strong, trips near 1 V
+XMPEI   en_n          EN        VDDA          VDDA  sg13_hv_pmos w=1u  l=2u    $ weak, trips near 0.9 V
+XMNEI   en_n          EN        AGND          AGND  sg13_hv_nmos w=2u  l=0.6u  $ strong, trips near 0.9 V
 XRDLY   en_n          delay     AGND          rhigh w=0.5u l=338u b=0          $ 1 Mohm, narrowest for area
 XCDLY   delay         AGND      cap_cmim      w=36.5u l=36.5u                  $ 2 pF, tau 2 us
 XMPDL1  en_late       delay     VDDA          VDDA  sg13_hv_pmos w=2u  l=0.5u  $ logic, 3.3 V gate length

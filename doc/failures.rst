@@ -251,7 +251,8 @@ The following failures were met in the loop benches.
        unbiased comparator held CMP low, MN pulled VOUT to 0.1 V, and the loop restarted on REF.
        The supply monitor's tap node (a 0.14 uA diode stack with 66 fF of wiring) also lagged a
        1 us supply step.
-     - EN is read by a skewed inverter that trips near 1 V and is buffered, in the bias and in
+     - EN is read by a skewed inverter that trips at 0.88 to 0.90 V (DC sweep of the
+       pair at the three corners) and is buffered, in the bias and in
        the comparator, and every shutdown clamp and the BIASOK gate take the buffered enable.
        Gate capacitors of 1:2 (XMPCUP, XMNCDN) make tap follow a third of a fast step. In a 1 us
        step to 1.2 V (a transient of the core alone, run by hand and not kept) the bias now
