@@ -350,3 +350,25 @@ The FB load makes tau_c 1 % longer and the injected ramp at FB 2.3 % smaller (52
 fingers, XMP3 and XMP4 to 4 um), and the narrow-width effect moved the reference current from
 5.04 to 4.86 uA on the schematic at typical (4.81 uA extracted).
 
+
+4 Model
+=======
+
+The following failures were met in the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model's own 30 mA loop gave 91.4 % efficiency and VOUT 8 mV above the eff bench's
+       at typical, with the same frequency (run of model/decks/loop.sp by hand on the
+       extracted core, 8 us settle).
+     - Node A was preset 30 mV above VOUT, as if the switches' drop sat between SW and VOUT.
+       A's mean is VOUT plus the DCR's drop only, and the error decayed through Rr Cr and Cc
+       for longer than the settling time, so the output capacitor was still charging.
+     - Node A starts 0.1 ohm times the load above VOUT, and VOUT at the model's mean. The
+       loop's figures still come from an 8 us settle against the eff bench's 20 us, so its
+       ripple and efficiency are compared with the model only as printed figures.

@@ -1,0 +1,227 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   CINDER-BUCK datasheet
+.. ----------------------------------------------------------------------------
+
+=====================================================
+CINDER-BUCK  1.2 V hysteretic step-down converter macro
+=====================================================
+
+1 Description
+=============
+
+CINDER-BUCK is a synchronous step-down converter macro on IHP SG13G2 that supplies a 1.2 V core
+rail at 5 to 50 mA from a 3.0 to 3.6 V rail, with a 2.2 uH inductor and a 4.7 uF ceramic
+capacitor off chip. It is meant for a sensor-node controller that sleeps most of the time and
+must bring its core rail up quickly, so it has no clock to start and no compensation network to
+settle. A continuous-time comparator with built-in hysteresis compares the divided output with
+the 0.6 V reference and switches the power stage directly, and an RC network from the switch
+node injects the ramp that the low-ESR capacitor cannot provide. Every device is sg13_hv.
+
+Features:
+
+* 82.3 % efficiency at 30 mA and 3.3 V (typical, extracted core), at least 81.4 % over the corners
+* output within 0.35 % of 1.2 V at every corner, 1.14 % worst of ten mismatch samples
+* about 2 MHz switching, 1.74 to 2.82 MHz over corners and loads, 2.0 to 3.5 mV ripple
+* soft-start in about 140 us typical, with a start into a pre-charged output that never pulls it down
+* 0.65 uA shutdown current at 125 C, fast process, 3.6 V
+
+The blocks are connected as follows. The core (bias, divider and comparator) is drawn and
+extracted, and the soft-start, the non-overlap generator and the power switches are schematics.
+
+.. code-block:: text
+
+                VDDA                                                      VDDP
+                  |                                                         |
+           +------+------+  IBCMP  +---------------+  CMP  +---------------+ GP +----------+
+      EN --| cb_bias     |-------->| cb_comparator |------>| cb_nonoverlap |--->| cb_power |-- SW
+           +--+------+---+         +--^----^----^--+       +---------------+ GN +----+-----+
+              |      |   BIASOK       |    |    |                  ^               |
+              |      +----------------+----+----+------------------+              PGND
+              |                       |  VREF   | SS
+              |               +-------+------+  +--------------+
+              |               | cb_divider   |  | cb_softstart |<-- EN, BIASOK
+              |               +--^-------^---+  +------^-------+
+              |                 VOUT     SW            |
+              +----------------------- IBSS -----------+
+
+2 Pins
+======
+
+The macro's ports are listed below in the order of the cinder_buck subcircuit.
+
+====== ========= ==================================================================
+Pin    Type      Function
+====== ========= ==================================================================
+VDDA   supply    analog supply, 3.0 to 3.6 V, decoupled by 100 nF
+VDDP   supply    power-stage supply, 3.0 to 3.6 V, decoupled by 10 uF
+AGND   ground    analog ground
+PGND   ground    power ground
+EN     input     enable, active high, read with a trip near 0.9 V
+VREF   input     0.6 V reference, through its source impedance (10 kohm on the bench)
+VOUT   input     output sense, to the divider
+SW     output    switch node, to the inductor and the injection network
+====== ========= ==================================================================
+
+3 Ratings and operating conditions
+==================================
+
+The absolute maximum ratings are those of the kit's sg13_hv devices. The specification's
+3.6 V supply exceeds the kit's 3.3 V rating between gate and source by 9 %. Every device whose
+gate can see the full supply has L of at least 0.5 um (PMOS) or 0.6 um (NMOS), and the power
+switches' gates swing to 3.32 V and 3.33 V at 3.3 V (eff bench, typical).
+
+===================================== ====================== ===========================
+Parameter                             Rating                 Note
+===================================== ====================== ===========================
+VDDA, VDDP to ground                  3.3 V nominal          3.6 V is 9 % above it
+Drain-source voltage                  5.3 V minimum breakdown SW reaches 4.25 V at fast
+Gate-source voltage                   3.3 V                  reached at the supply
+Junction temperature                  -40 to 125 C           the corners' range
+===================================== ====================== ===========================
+
+The recommended operating conditions are these.
+
+===================================== ======== ======== ======== ======
+Parameter                             Min      Typ      Max      Unit
+===================================== ======== ======== ======== ======
+Supply, VDDA and VDDP                 3.0      3.3      3.6      V
+Load current                          5                 50       mA
+Reference                                      0.6               V
+Inductor (DCR 0.1 ohm, Q 30 at 2 MHz)          2.2               uH
+Output capacitor (ESR 10 mohm)                 4.7               uF
+Temperature                           -40      27       125      C
+===================================== ======== ======== ======== ======
+
+4 Electrical characteristics
+============================
+
+The table gives each figure at the three corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+-40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Min and max are the least and the
+largest over the three corners. The source column says where a figure comes from: X for the core
+extracted from its drawn layout in the loop with the other blocks on the schematic, M for the
+model. The transistor figures are those of the CI run of commit 435d1bf (2026-12-23); the circuits
+have not changed since. The model figures are those of the model bench in RUN_MODEL.
+
+ELECTRICAL_TABLE
+
+5 Typical characteristics
+=========================
+
+The curves below were drawn by ``tools/curves.py`` (``make curves``) from the runs that their
+footers name, at the typical corner unless stated.
+
+CURVES
+
+6 Operation
+===========
+
+6.1 Hysteretic control with ripple injection
+--------------------------------------------
+
+The comparator turns the high-side switch on when FB falls through its lower trip point and off
+when FB rises through its upper one, so the window and the ramp's slope at FB set the switching
+frequency. The ceramic capacitor's ripple is a few mV, too little for the comparator, so Rr
+charges Cr from SW and the triangle on Cr is coupled into FB through Cc. The triangle is in phase
+with the inductor current and has no mean, so it sets the frequency without moving the DC level.
+To first order the frequency is
+
+    f = Vout (1 - Vout / Vin) / (tau Vh + td Vin)
+
+with tau = Rr Cr, the window Vh at FB and the loop delay td from the comparator through the
+switch. Cc and the divider's 300 kohm form a high-pass, whose time constant (2.4 us typical) stays
+long against the off-time, and the ramp's reach Vin tau_c / tau stays above three windows at
+every corner. The converter runs in forced continuous conduction: at 5 to 50 mA the inductor
+current reverses every cycle, so both edges of SW are soft.
+
+6.2 Soft-start
+--------------
+
+A second PMOS input, gated by SS, sits beside the REF input, so the comparator compares FB with
+the lower of REF and SS. After the release, 52 nA charges 11.4 pF and SS rises at about
+4.5 mV/us, and the output follows twice SS. Where SS nears REF the two parallel devices share
+the reference side, and the threshold that the comparator sees lies below both. It reaches REF
+only once SS is some 40 mV past it, which the model holds as the hand-over from SS to REF.
+
+6.3 Start into a pre-charged output
+-----------------------------------
+
+While EN or BIASOK is low, SS first discharges and then, once the supply monitor reports VDDA
+healthy, follows FB. A release into a pre-charged output therefore starts where the output is.
+The low-side switch stays off after every release until the first high-side pulse, so the output
+is never pulled down through the inductor. A release into 1.2 V droops by 41.8 to 47.1 mV before
+the first pulse, because nothing switches until FB falls half a window below the threshold.
+
+6.4 Brown-out
+-------------
+
+BIASOK carries a supply monitor (VDDA against about 1.9 V), because the beta multiplier keeps
+running at 1.2 V. A dip of the supply resets SS to 0 V, and the converter restarts with
+soft-start when the supply returns. A dip to 1.2 V for 20 us at 50 mA restarts with at most
+200 mA in the inductor and no overshoot.
+
+6.5 Dead time
+-------------
+
+A NAND latch on the sensed switch gates turns each switch on only after the other's gate has
+passed its threshold. The dead times are 2.5 to 3.2 ns on both edges at every corner, with no
+overlap. During them SW swings to about -1.4 V and VDDP + 0.7 V, below the 5.3 V breakdown.
+
+7 Model
+=======
+
+The Python model (``model/``, numpy and scipy) solves the converter's periodic steady state
+exactly for a piecewise-linear power stage and the injection network, with the block parameters
+that the model bench measures at the same corner through the same netlists. The bench then runs
+the transistor loop at 30 mA once and compares the model's switching frequency with it
+(model_fsw_agreement). Every figure in this section comes from the model bench in RUN_MODEL.
+
+MODEL_SECTIONS
+
+8 Drawn core
+============
+
+The core is drawn by ``layout/cb_core.py`` with the kit's PCells and passes the kit's DRC and
+LVS (``signoff/cb_core.toml``). The preamplifier pair is a common centroid, the latch pairs are
+ABBA, and the divider's 8 + 8 units are interleaved with a dummy at each end. The core's own
+bench holds the midpoint of its trip points at 1.2000 V at the three corners and its window at
+62.4 to 79.2 mV at VOUT (CI run of commit 435d1bf, extracted).
+
+.. image:: cb_core.png
+
+9 Application information
+=========================
+
+9.1 Inductor and capacitor
+--------------------------
+
+The frequency and the ripple follow from 2.2 uH and 4.7 uF. A smaller inductance raises the
+inductor ripple and the AC loss in proportion. The capacitor's ESR adds to the output ripple
+directly (1.6 mV of the 2.6 mV at 30 mA typical come from 10 mohm), so an X5R or X7R part with
+at most 10 mohm is assumed. The inductor's AC loss (Q of 30 at 2 MHz) is the largest single loss
+at 30 mA, larger than the switches' conduction, so a low-loss core material pays directly.
+
+9.2 Layout of SW and FB
+-----------------------
+
+SW swings 3.6 V in a few ns and carries the inductor current. Keep it short and wide from the
+macro to the inductor, on its own metal, and away from FB, VREF and the core. FB and VREF are
+high-impedance nodes (300 kohm and 10 kohm), so any coupling from SW into them becomes an error
+in the output or a false trip. The core brings FB out only for the soft-start's hold switch, on a
+shielded wire. Decouple VDDP next to the macro, with its return on PGND, and keep AGND and PGND
+apart up to one point.
+
+10 Limitations
+==============
+
+The converter runs in forced continuous conduction at every load. At 5 mA the inductor's
+reverse current and the fixed losses take efficiency down to 44.9 to 47.3 % (46.5 % typical).
+A pulse-skipping light-load mode with a zero-crossing detector would lift it and is not built.
+
+The comparator delay misses its 20 ns limit at two of the three corners: 20.01 ns typical and
+24.8 ns fast (17.7 ns slow). Three recorded attempts did not bring it within the limit, and the
+drawn core's wiring adds about 14 ns to the schematic's delay. The row stays open.
+
+LIMITATIONS_MORE
+
+Comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and
+its devices are silent in a transient.

@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bench.py   the model bench: characterise, predict, compare
+# ----------------------------------------------------------------------------
+"""Characterises the blocks at signoff's corner, runs the model and one short loop.
+
+Prints "name = number" lines: settle_us and fsw_error_pct, the model's figures under
+model_*, the transistor loop's under loop_*, and the block parameters under block_*.
+Exits 1 when a simulation fails or a parameter is missing.
+"""
+
+import importlib.util
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import equations                                          # noqa: E402
+from model.characterise import comparator, divider, power, softstart  # noqa: E402
+from model.spice import SimulationError, run                          # noqa: E402
+
+LOAD = 0.03
+STARTUP_LOAD = 0.01
+CURVE_LOADS = (0.005, 0.01, 0.02, 0.03, 0.04, 0.05)
+SWITCH_CURRENT = 0.1
+NOISE_LOW = 1e3
+
+# The driver's energy a period and its dead times hardly depend on the rate, so it runs at
+# the plan's typical frequency at every corner.
+DRIVER_FREQUENCY = 2.1e6
+
+# short loop: the preset settles in 8 us, and 6 us hold 10 periods at the slow corner
+LOOP_SETTLE = 8e-6
+LOOP_SPAN = 6e-6
+LOOP_PERIODS = 10
+
+
+# block parameters as printed
+BLOCK_FIGURES = {
+    "ratio":            ("block_divider_ratio",        1),
+    "rr":               ("block_rr_kohm",              1e-3),
+    "cr":               ("block_cr_pf",                1e12),
+    "cc":               ("block_cc_pf",                1e12),
+    "rth":              ("block_rth_kohm",             1e-3),
+    "cfb":              ("block_cfb_pf",               1e12),
+    "window":           ("block_window_mv",            1e3),
+    "centre":           ("block_centre_mv",            1e3),
+    "handover":         ("block_handover_mv",          1e3),
+    "delay_off":        ("block_delay_off_ns",         1e9),
+    "delay_on":         ("block_delay_on_ns",          1e9),
+    "delay_driver_off": ("block_delay_driver_off_ns",  1e9),
+    "delay_driver_on":  ("block_delay_driver_on_ns",   1e9),
+    "dead_rise":        ("block_dead_rise_ns",         1e9),
+    "dead_fall":        ("block_dead_fall_ns",         1e9),
+    "drive_energy":     ("block_drive_energy_pj",      1e12),
+    "rp_on":            ("block_rp_on_ohm",            1),
+    "rn_on":            ("block_rn_on_ohm",            1),
+    "v_dead_low":       ("block_v_dead_low_v",         1),
+    "v_dead_high":      ("block_v_dead_high_v",        1),
+    "csw":              ("block_csw_pf",               1e12),
+    "biasok_delay":     ("block_biasok_delay_us",      1e6),
+    "ss_release":       ("block_ss_release_mv",        1e3),
+    "ss_slope":         ("block_ss_slope_mv_per_us",   1e-3),
+    "iq":               ("block_iq_ua",                1e6),
+}
+
+
+def load_measure():
+    spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    if missing := [name for name in names if not os.environ.get(name)]:
+        raise SimulationError(f"signoff did not set {', '.join(missing)}")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"])
+
+
+def characterise(work, header, netlist, vdd):
+    """Block parameters at this corner, in the order that each step needs the last."""
+    parameters = {"vin": vdd}
+    parameters |= divider.divider(work, header, netlist, vdd=vdd)
+
+    # the delays are taken at the ramp's own slopes at FB
+    tau = parameters["rr"] * parameters["cr"]
+    coupling = parameters["cc"] / (parameters["cc"] + parameters["cfb"])
+    vout = equations.VOUT_NOMINAL
+    parameters |= comparator.trip(work, header, netlist, vdd=vdd,
+                                  slope_rise=coupling * (vdd - vout) / tau,
+                                  slope_fall=coupling * vout / tau)
+
+    parameters |= power.switches(work, header, netlist, vdd=vdd, current=SWITCH_CURRENT)
+    parameters |= power.driver(work, header, netlist, vdd=vdd,
+                               fsw=DRIVER_FREQUENCY, duty=vout / vdd)
+    parameters |= softstart.softstart(work, header, netlist, vdd=vdd)
+    return parameters
+
+
+def transistor_loop(work, header, netlist, vout_start):
+    measure = load_measure()
+    params = {"iload": LOAD, "settle": LOOP_SETTLE, "span": LOOP_SPAN, "step": 1e-9,
+              "vout_start": vout_start}
+    run("loop", work, header, netlist, params)
+    waves = measure.read_waves(Path(work) / "loop" / "waves.dat", measure.LOOP)
+    return measure.loop_figures(waves, LOOP_SETTLE, LOOP_PERIODS)
+
+
+def commit():
+    try:
+        result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+        return result.stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+
+
+def predict(parameters):
+    """The model's figures at the load, the start-up time and the efficiency curve."""
+    state = equations.steady_state(parameters, LOAD)
+    vout_ripple, current_ripple = equations.ripple(state)
+    loss, minor, supplied, delivered = equations.losses(parameters, state)
+    budget = equations.dc_error_budget(parameters, state)
+    figures = {
+        "settle_us":                  1e6 * equations.startup_time(parameters, STARTUP_LOAD),
+        "model_fsw_mhz":              1e-6 * state["frequency"],
+        "model_vout_mean_v":          equations.mean(state, state["waves"]["vout"]),
+        "model_fsw_first_order_mhz":  1e-6 * equations.frequency_first_order(parameters),
+        "model_ramp_reach_mv":        1e3 * equations.ramp_reach(parameters),
+        "model_ripple_mv":            1e3 * vout_ripple,
+        "model_inductor_ripple_ma":   1e3 * current_ripple,
+        "model_efficiency_pct":       equations.efficiency(parameters, state),
+        "model_power_out_mw":         1e3 * delivered,
+        "model_power_balance_uw":     1e6 * (supplied - delivered - loss["inductor_dcr"] - loss["inductor_ac"]
+                                             - loss["conduction"] - sum(minor.values())),
+    }
+    figures |= {f"model_dc_{name}_pct": value for name, value in budget.items()}
+    figures |= {f"model_loss_{name}_mw": 1e3 * value for name, value in (loss | minor).items()}
+    curve = [(1e3 * load, equations.efficiency(parameters, equations.steady_state(parameters, load)))
+             for load in CURVE_LOADS]
+    return figures, loss, curve
+
+
+def main():
+    try:
+        work, header, netlist, vdd, corner = environment()
+        parameters = characterise(work, header, netlist, vdd)
+        equations.check(parameters)
+        figures, loss, curve = predict(parameters)
+
+        # comparator noise over the loop's band, an estimate from .noise
+        noise = comparator.noise(work, header, netlist, vdd=vdd, band_low=NOISE_LOW,
+                                 band_high=1e6 * figures["model_fsw_mhz"])
+        figures["model_noise_fb_estimate_uv"] = 1e6 * noise["noise_fb"]
+        figures["model_noise_vout_estimate_uv"] = 1e6 * noise["noise_fb"] / parameters["ratio"]
+        figures["block_rppd_noise_ratio"] = noise["rppd_noise_ratio"]
+
+        loop = transistor_loop(work, header, netlist, figures["model_vout_mean_v"])
+    except (SimulationError, equations.ParameterError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures["loop_fsw_mhz"] = loop["fsw_mhz"]
+    figures["loop_ripple_mv"] = loop["ripple_mv"]
+    figures["loop_efficiency_pct"] = loop["efficiency_pct"]
+    figures["loop_vout_error_pct"] = loop["vout_error_pct"]
+    figures["fsw_error_pct"] = 100 * abs(figures["model_fsw_mhz"] - loop["fsw_mhz"]) / loop["fsw_mhz"]
+    figures["ripple_error_pct"] = 100 * abs(figures["model_ripple_mv"] - loop["ripple_mv"]) / loop["ripple_mv"]
+    figures["efficiency_error_pct"] = (100 * abs(figures["model_efficiency_pct"] - loop["efficiency_pct"])
+                                       / loop["efficiency_pct"])
+
+    for name, (label, scale) in BLOCK_FIGURES.items():
+        figures[label] = scale * parameters[name]
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    record = {"corner": corner, "commit": commit(), "parameters": parameters, "figures": figures,
+              "losses_mw": {name: 1e3 * value for name, value in loss.items()},
+              "efficiency_curve": {"iload_ma": [load for load, _ in curve],
+                                   "efficiency_pct": [value for _, value in curve]}}
+    (work / "model.json").write_text(json.dumps(record, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
