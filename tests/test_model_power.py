@@ -157,7 +157,7 @@ class SwitchFigures(unittest.TestCase):
         figures = power.switch_figures(self.figures, VDD, 0.1)
         self.assertEqual(figures["rp_on"], 1.0)
         self.assertEqual(figures["rn_on"], 0.63)
-        self.assertAlmostEqual(figures["csw"], 3e-12)
+        self.assertAlmostEqual(figures["csw"] / 3e-12, 1.0, places=9)
 
     def test_missing_figure(self):
         for name in self.figures:
