@@ -275,12 +275,12 @@ class Driver(unittest.TestCase):
 # ---------------------------------------------------------------- soft-start
 
 def softstart_waves(ramp_at=2.6e-6, slope=4.5e3, current_end=100e-6, cmp_toggle=False, stop=20e-6):
-    """EN rising at 1 us, BIASOK at 1.3 us, SS held at 0.5 mV until ramp_at and then ramping."""
+    """EN rising at 1 us, BIASOK at 1.3 us, SS from 0.5 mV creeping at 1 mV/us until ramp_at, then at slope."""
     time = np.unique(np.concatenate([np.linspace(0, stop, 4001), 1e-6 + np.linspace(-2e-8, 2e-8, 9),
                                      1.3e-6 + np.linspace(-2e-8, 2e-8, 9)]))
     en = np.interp(time, *edges([1e-6], [], VDD / 2, VDD, stop, edge=10e-9))
     biasok = np.interp(time, *edges([1.3e-6], [], VDD / 2, VDD, stop, edge=10e-9))
-    ss = 0.5e-3 + slope * np.clip(time - ramp_at, 0, None)
+    ss = 0.5e-3 + 1e3 * np.clip(np.minimum(time, ramp_at) - 1.3e-6, 0, None) + slope * np.clip(time - ramp_at, 0, None)
     cmp = np.where(time > 7.5e-6, VDD, 0.0)
     if cmp_toggle:
         cmp = np.where((time > 17e-6) & (time < 18e-6), 0.0, cmp)
@@ -300,9 +300,10 @@ class SoftStart(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             figures = softstart.softstart_figures(write_softstart(folder), VDD)
         self.assertAlmostEqual(figures["biasok_delay"], 0.3e-6, delta=1e-9)
-        self.assertAlmostEqual(figures["ss_release"], 0.5e-3, delta=1e-6)
+        self.assertAlmostEqual(figures["ss_release"], 1.0e-3, delta=1e-6)
         self.assertAlmostEqual(figures["ss_slope"] / 4.5e3, 1.0, delta=1e-4)
-        self.assertAlmostEqual(figures["ss_ramp_delay"], 1.3e-6, delta=1e-9)
+        # the line from 1.8 mV at 2.6 us passes 1.0 mV 0.178 us earlier
+        self.assertAlmostEqual(figures["ss_ramp_delay"], 1.3e-6 - 0.8e-3 / 4.5e3, delta=1e-9)
         self.assertAlmostEqual(figures["iq"], 100e-6, delta=1e-9)
 
     def test_line_fit_of_known_slopes(self):
