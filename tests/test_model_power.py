@@ -154,7 +154,7 @@ class SwitchFigures(unittest.TestCase):
                "v_dead_high": 0.84, "charge": 9.9e-12, "sw_start": 0.0, "sw_end": 3.3, "supply_v": 3.3}
 
     def test_known_figures(self):
-        figures = power.switch_figures(self.figures, VDD, 0.1)
+        figures = power.switch_figures(self.figures, VDD)
         self.assertEqual(figures["rp_on"], 1.0)
         self.assertEqual(figures["rn_on"], 0.63)
         self.assertAlmostEqual(figures["csw"] / 3e-12, 1.0, places=9)
@@ -163,19 +163,19 @@ class SwitchFigures(unittest.TestCase):
         for name in self.figures:
             partial = {key: value for key, value in self.figures.items() if key != name}
             with self.assertRaises(SimulationError):
-                power.switch_figures(partial, VDD, 0.1)
+                power.switch_figures(partial, VDD)
 
     def test_switch_not_fully_on(self):
         with self.assertRaises(SimulationError):
-            power.switch_figures(self.figures | {"vgs_n": 1.6}, VDD, 0.1)
+            power.switch_figures(self.figures | {"vgs_n": 1.6}, VDD)
 
     def test_charge_step_short_of_supply(self):
         with self.assertRaises(SimulationError):
-            power.switch_figures(self.figures | {"sw_end": 2.0}, VDD, 0.1)
+            power.switch_figures(self.figures | {"sw_end": 2.0}, VDD)
 
     def test_drop_of_wrong_sign(self):
         with self.assertRaises(ValueError):
-            power.switch_figures(self.figures | {"v_dead_low": -0.95}, VDD, 0.1)
+            power.switch_figures(self.figures | {"v_dead_low": -0.95}, VDD)
 
 
 # ---------------------------------------------------------------- driver

@@ -47,7 +47,7 @@ def within(name, value, limits):
 
 # ---------------------------------------------------------------- switches
 
-def switch_figures(figures, vdd, current):
+def switch_figures(figures, vdd):
     """On-resistances, dead-time drops and switch node capacitance from the switches deck."""
     if missing := [name for name in SWITCH_FIGURES if name not in figures]:
         raise SimulationError(f"switches: no figure {', '.join(missing)}")
@@ -75,7 +75,7 @@ def switches(work, header, netlist, vdd, current):
     if not current > 0:
         raise ValueError(f"switch current {current} A must be positive")
     figures = spice.run("switches", work, header, netlist, {"current": current}, SWITCH_FIGURES)
-    return switch_figures(figures, vdd, current)
+    return switch_figures(figures, vdd)
 
 
 # ---------------------------------------------------------------- driver

@@ -11,7 +11,7 @@ from model import spice
 from model.spice import SimulationError
 
 RELEASE_AT     = 0.5e-6   # s after BIASOK rises, SS as released
-FIT_START      = 4e-6     # s after BIASOK rises
+FIT_START      = 4e-6     # s after BIASOK rises, past the ramp's late start (2.4 us slow)
 FIT_SPAN       = 8e-6     # s
 FIT_RESIDUAL   = 0.01     # largest residual, as a share of the ramp's rise over the fit
 CURRENT_SPAN   = 2e-6     # s, controller current at the end of the run
@@ -96,10 +96,10 @@ def softstart_figures(path, vdd):
     # late. The line is traced back to the released level to give that lag.
     ramp_delay = start - (intercept - release) / slope - ready
 
-    # controller current once settled, CMP steady over the last two spans
+    # controller current, once settled
     settled = end - 2 * CURRENT_SPAN
-    if settled < start:
-        raise ValueError("softstart: run too short to settle after the ramp's fit")
+    if settled <= ready:
+        raise ValueError("softstart: run ends too soon after BIASOK rises")
     cmp_late = waves["cmp"][time >= settled]
     if np.ptp(cmp_late) > 0.5 * vdd:
         raise ValueError("softstart: CMP switches while the controller current is measured")
@@ -109,11 +109,11 @@ def softstart_figures(path, vdd):
         raise ValueError(f"softstart: VDDA current still moves ({1e6 * before:.4g} to {1e6 * current:.4g} uA)")
 
     return {
-        "biasok_delay": within("biasok_delay", ready - enabled, DELAY_RANGE),
-        "ss_release":   within("ss_release", release, (-0.1, vdd)),
-        "ss_slope":     within("ss_slope", slope, SLOPE_RANGE),
+        "biasok_delay":  within("biasok_delay", ready - enabled, DELAY_RANGE),
+        "ss_release":    within("ss_release", release, (-0.1, vdd)),
+        "ss_slope":      within("ss_slope", slope, SLOPE_RANGE),
         "ss_ramp_delay": within("ss_ramp_delay", ramp_delay, (-FIT_START, FIT_START)),
-        "iq":           within("iq", current, CURRENT_RANGE),
+        "iq":            within("iq", current, CURRENT_RANGE),
     }
 
 

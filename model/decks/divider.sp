@@ -35,9 +35,13 @@ XDUT vdda 0 en vout sw vref ss ibss biasok cmp fb cb_core
 
 * ---------------------------------------------------------------- next stages
 XCSS     ibss        0           cap_cmim w=58u l=58u
-CBIASOK  biasok      0           40f
 XMPNEXT  next        cmp         vdda vdda sg13_hv_pmos w=4u l=0.5u
 XMNNEXT  next        cmp         0    0    sg13_hv_nmos w=2u l=0.6u
+
+* wire loads between the blocks
+XWIREFB      fb      0  cparasitic c=30f
+XWIRECMP     cmp     0  cparasitic c=30f
+XWIREBIASOK  biasok  0  cparasitic c=40f
 
 .nodeset v(xdut.xbias_pbias)=2.37 v(xdut.xbias_nbias)=0.81
 .nodeset v(xdut.xbias_degeneration)=0.11 v(xdut.xbias_sense)=3.18
@@ -49,8 +53,8 @@ let divider_current = i(voutsrc)
 let supply_v = v(supply)
 print ratio divider_current supply_v
 
-* The lumped network is fitted up to 200 kHz. Above about 300 kHz the substrate capacitance
-* along Rr shunts SW and delays the ramp, which the band up to 10 MHz shows.
+* The network is fitted up to 200 kHz, because above about 300 kHz the substrate capacitance
+* along Rr shunts SW and delays the ramp. The band runs on to 10 MHz to measure that delay.
 ac dec 20 1k 10meg
 let h_real = real(v(fb) / v(sw))
 let h_imag = imag(v(fb) / v(sw))
