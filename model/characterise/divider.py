@@ -111,8 +111,8 @@ def fit_network(frequency, transfer, admittance, rth_dc):
         raise ValueError(f"Thevenin resistance {rth_dc} is not positive")
 
     # The two responses alone fix Cc rth well but the split between Cc and Cr poorly, because
-    # Cc's share of SW's input admittance is a few per cent. A 0.4 % departure from the lumped
-    # network moved rth by 15 % and tau by 8 %, so the DC resistance is fitted as a third response.
+    # Cc's share of SW's input admittance is a few per cent. Fitted to them alone, the drawn core
+    # at typical gave rth 18 % and tau 9 % low, so the DC resistance is fitted as a third response.
     weight = np.sqrt(frequency.size)
 
     def residuals(log_elements):
