@@ -41,6 +41,7 @@ REQUIRED = {
     "delay_on":         "FB falling through the lower trip point to CMP rising, s",
     "delay_driver_off": "CMP falling to SW falling, s",
     "delay_driver_on":  "CMP rising to SW rising, s",
+    "ramp_delay":       "lag of the injected ramp at FB behind SW, s",
     "dead_rise":        "dead time before MP turns on, s",
     "dead_fall":        "dead time before MN turns on, s",
     "drive_energy":     "driver energy from VDDP a period, J",
@@ -51,6 +52,7 @@ REQUIRED = {
     "csw":              "switch node charge over the supply, F",
     "biasok_delay":     "EN rising to BIASOK rising, s",
     "ss_release":       "SS just after the release, V",
+    "ss_ramp_delay":    "BIASOK rising to SS starting to ramp, s",
     "ss_slope":         "SS slope after the release, V/s",
     "iq":               "controller current from VDDA, A",
 }
@@ -69,7 +71,7 @@ def check(parameters):
         value = parameters[name]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ParameterError(f"parameter {name} is not a finite number: {value!r}")
-    signed = {"centre", "handover", "ss_release"}
+    signed = {"centre", "handover", "ss_release", "ss_ramp_delay"}
     for name in REQUIRED:
         if name not in signed and parameters[name] <= 0:
             raise ParameterError(f"parameter {name} must be positive, not {parameters[name]}")
@@ -82,8 +84,9 @@ def check(parameters):
 # ---------------------------------------------------------------- closed forms
 
 def loop_delays(p):
-    """Comparator and driver delay at each edge, s."""
-    return p["delay_off"] + p["delay_driver_off"], p["delay_on"] + p["delay_driver_on"]
+    """Ramp, comparator and driver delay at each edge, s."""
+    return (p["ramp_delay"] + p["delay_off"] + p["delay_driver_off"],
+            p["ramp_delay"] + p["delay_on"] + p["delay_driver_on"])
 
 
 def frequency_first_order(p, vout=VOUT_NOMINAL):
@@ -338,8 +341,8 @@ def effective_reference(p, ss):
 def startup_time(p, iload=0.01):
     """EN rising to VOUT within 2 % of its final value, s.
 
-    The bias starts, SS ramps from its released value, and VOUT follows the effective
-    reference until it is within the band, one switching period behind it.
+    The bias starts, SS lifts IBSS's node and then ramps from its released value, and VOUT
+    follows the effective reference until it is within the band, one switching period behind.
     """
     check(p)
     state = steady_state(p, iload)
@@ -352,4 +355,4 @@ def startup_time(p, iload=0.01):
     else:
         ss_needed = vref - shortfall + overdrive - math.sqrt(overdrive ** 2 - (overdrive - shortfall) ** 2)
     ramp = max(ss_needed - p["ss_release"], 0.0) / p["ss_slope"]
-    return p["biasok_delay"] + ramp + 1 / state["frequency"]
+    return p["biasok_delay"] + p["ss_ramp_delay"] + ramp + 1 / state["frequency"]

@@ -15,7 +15,8 @@ from model import equations  # noqa: E402
 TYPICAL = {
     "vin": 3.3, "ratio": 0.5, "rr": 325e3, "cr": 20e-12, "cc": 8e-12, "rth": 300e3,
     "cfb": 0.3e-12, "window": 0.040, "centre": 0.0, "handover": -0.030,
-    "delay_off": 22e-9, "delay_on": 22e-9, "delay_driver_off": 8e-9, "delay_driver_on": 8e-9,
+    "delay_off": 12e-9, "delay_on": 12e-9, "delay_driver_off": 8e-9, "delay_driver_on": 8e-9,
+    "ramp_delay": 10e-9, "ss_ramp_delay": 1e-6,
     "dead_rise": 3e-9, "dead_fall": 3e-9, "drive_energy": 0.3e-9, "rp_on": 1.0, "rn_on": 0.63,
     "v_dead_low": 1.2, "v_dead_high": 0.7, "csw": 20e-12, "biasok_delay": 2e-6,
     "ss_release": 0.0, "ss_slope": 4.5e3, "iq": 120e-6,
@@ -116,8 +117,9 @@ class StartupTest(unittest.TestCase):
     def test_ramp_to_the_band_with_a_vanishing_hand_over(self):
         parameters = changed(handover=-1e-7)
         state = equations.steady_state(parameters, 0.01)
-        # SS must reach 0.588 V: 0.588 / 4.5 mV/us = 130.67 us, after 2 us of bias and a period
-        expected = 2e-6 + 0.588 / 4.5e3 + 1 / state["frequency"]
+        # SS must reach 0.588 V: 0.588 / 4.5 mV/us = 130.67 us, after 2 us of bias, 1 us before
+        # the ramp starts and a period
+        expected = 2e-6 + 1e-6 + 0.588 / 4.5e3 + 1 / state["frequency"]
         self.assertAlmostEqual(equations.startup_time(parameters) * 1e6, expected * 1e6, delta=0.3)
 
     def test_hand_over_needs_ss_past_ref(self):

@@ -16,7 +16,7 @@ FIT_SPAN       = 8e-6     # s
 FIT_RESIDUAL   = 0.01     # largest residual, as a share of the ramp's rise over the fit
 CURRENT_SPAN   = 2e-6     # s, controller current at the end of the run
 CURRENT_DRIFT  = 0.02     # between the last two spans
-SLOPE_RANGE    = (0.5e3, 50e3)     # V/s
+SLOPE_RANGE    = (10.0, 50e3)      # V/s, so that a ramp far slower than designed is still a figure
 DELAY_RANGE    = (1e-9, 20e-6)     # s
 CURRENT_RANGE  = (1e-6, 1e-3)      # A
 
