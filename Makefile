@@ -31,7 +31,10 @@ check: test layout
 	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log
 	@echo "---------------------------------------------------------------- signoff/pending"
 	@cat signoff/pending
+	@echo "---------------------------------------------------------------- model against the loop benches"
 	@status=0; \
+	$(PYTHON) tools/model_agreement.py build/signoff/cinder_buck/spec > build/model-agreement.log || status=1; \
+	cat build/model-agreement.log; \
 	for log in build/signoff-core.log build/signoff-run.log; do \
 	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \
@@ -52,9 +55,10 @@ crossings: layout
 # README's tables of results, from the last make check
 table:
 	$(PYTHON) tools/results_table.py build/signoff/cinder_buck/spec/values.csv --run "$(RUN)" \
-	  --source "with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic"
+	  --source "with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic" \
+	  --label "transistors, extracted core"
 	$(PYTHON) tools/results_table.py build/signoff/cb_core/spec/values.csv --limits $(CORE) --marker core --run "$(RUN)" \
-	  --source "on the core extracted from its drawn layout"
+	  --source "on the core extracted from its drawn layout" --label "extracted"
 
 clean:
 	rm -rf build

@@ -95,14 +95,16 @@ Temperature                           -40      27       125      C
 4 Electrical characteristics
 ============================
 
-The table gives each figure at the three corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
+The table gives each figure over the three corners: typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V,
 -40 C, wcs passives) and fast (ff, 3.6 V, 125 C, bcs passives). Min and max are the least and the
-largest over the three corners. The source column says where a figure comes from: X for the core
-extracted from its drawn layout in the loop with the other blocks on the schematic, M for the
-model. The transistor figures are those of the CI run of commit 435d1bf (2026-12-23); the circuits
-have not changed since. The model figures are those of the model bench in RUN_MODEL.
+largest over the corners and the row's loads, and a figure taken at one corner alone stands in
+the column of that corner's kind (typical, or min and max for the fast corner's shutdown current).
+The source column says where a figure comes from: X for transistors, with the core extracted from
+its drawn layout and the other blocks on the schematic, and M for the model.
 
-ELECTRICAL_TABLE
+.. electrical: begin
+
+.. electrical: end
 
 5 Typical characteristics
 =========================
@@ -169,13 +171,106 @@ overlap. During them SW swings to about -1.4 V and VDDP + 0.7 V, below the 5.3 V
 7 Model
 =======
 
-The Python model (``model/``, numpy and scipy) solves the converter's periodic steady state
-exactly for a piecewise-linear power stage and the injection network, with the block parameters
-that the model bench measures at the same corner through the same netlists. The bench then runs
-the transistor loop at 30 mA once and compares the model's switching frequency with it
-(model_fsw_agreement). Every figure in this section comes from the model bench in RUN_MODEL.
+The Python model (``model/equations.py``, numpy and scipy) holds the converter as two linear
+circuits, one for each state of the switches: the inductor with its DCR and AC loss, the output
+capacitor with its ESR and the load, each switch as its on-resistance, and the injection network
+(Rr, Cr, Cc, the divider's resistance and FB's capacitance). The periodic steady state follows
+exactly from the matrix exponential of each state. The on-time and the off-time are the two
+unknowns, fixed by the conditions that FB crosses the upper trip point one loop delay before the
+high side turns off and the lower trip point one loop delay before it turns on. The loop delay is
+the comparator's delay at the ramp's own slope, the driver's delay from CMP to SW, and the ramp's
+lag at FB. Ripple, output level, currents and losses are read from the same waveforms.
 
-MODEL_SECTIONS
+The model bench (``model/bench.py``, bench model in ``signoff/cinder_buck.toml``) measures every
+parameter at the corner on the same netlists as the other benches, the core as extracted. The
+decks in ``model/decks/`` run the divider in AC, the comparator with slow triangles and ramps at
+the loop's slopes, the switches at 0.1 A, the non-overlap generator into the power stage at
+2.1 MHz, and the bias with the soft-start from EN. The bench then runs the transistor loop at
+30 mA for 15 us from a preset and compares the two frequencies (model_fsw_agreement, at most
+20 %). No figure of this section comes from another bench.
+
+7.1 Block parameters
+--------------------
+
+The parameters that the bench measured are these.
+
+.. model parameters: begin
+
+.. model parameters: end
+
+7.2 Predicted figures
+---------------------
+
+The model's figures at each corner are given below, with the transistor loop's frequency beside
+its own.
+
+.. model figures: begin
+
+.. model figures: end
+
+The model's other figures are compared below with the reg and eff benches at the same corner and
+load (``tools/model_agreement.py``, which ``make check`` runs after the sign-off). Those benches
+settle for 20 us and measure over 15 us, longer than the model bench's own loop, whose output is
+still moving a little through the injection network's slow modes.
+
+.. model agreement: begin
+
+.. model agreement: end
+
+AGREEMENT_TEXT
+
+7.3 DC-error budget
+-------------------
+
+The systematic error of the output is the sum of the shares below, each as a share of 1.2 V at
+30 mA. The divider's share is its ratio's departure from one half, and the comparator's is the
+midpoint of its trip points less REF. The delay overshoot is half the difference of the
+overshoots past the two trip points, (Vin - Vout) td_off / tau against Vout td_on / tau at FB. The
+remainder is the shape of the ramp through the high-pass and the output's own ripple at FB.
+There is no trim, so every error is untrimmed. The random part is not in the model: the
+comparator's offset and the divider's mismatch are measured in dc_error_mismatch, ten fixed
+seeds with the extracted core in the loop.
+
+.. model budget: begin
+
+.. model budget: end
+
+7.4 Loss breakdown
+------------------
+
+The losses at 30 mA are given below. Conduction is the switch current's square through each
+switch's on-resistance, the AC loss is the inductor's voltage across its 829 ohm, and the gate
+drive is the driver's measured energy a period times the frequency. The switch node's charge
+costs only what the dead time's current cannot swing itself, which is nothing at these loads,
+because the inductor current reverses every cycle. Dead-time conduction is the switch node's
+excursion beyond the rails while the peak or the valley current flows for the dead time.
+
+.. model losses: begin
+
+.. model losses: end
+
+7.5 Start-up time
+-----------------
+
+The start-up time at 10 mA runs from EN to the output within 2 % of its final level. It adds
+BIASOK's delay after EN, the lag before SS starts to ramp, SS's ramp from its released level to
+the level where the comparator's threshold is within 2 % of REF, and one switching period.
+Where SS nears REF, the SS and REF devices share the reference side. With the three devices
+matched, the FB device's overdrive u0 equals the root of the sum of the squares of the two
+parallel overdrives, and the measured hand-over shift (the threshold with SS at REF, less REF)
+gives u0 = -shift / (1 - 1/sqrt(2)). SS must therefore pass REF by about 40 mV at typical before
+the output is within the band.
+
+7.6 Comparator noise
+--------------------
+
+The comparator's noise is an estimate, from .noise on the preamplifier with FB at REF, referred
+to FB and integrated from 1 kHz to the switching frequency. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so the latch stage's noise, which the
+preamplifier's gain divides, and the sources' resistors are left out. The rppd loads were
+checked to make their 4kTR noise in .noise first. The estimate is about 25 uV rms at FB at
+typical, against a 41 mV window and a ramp of about 0.3 V/us, so it moves the trip points by
+about 0.1 ns.
 
 8 Drawn core
 ============

@@ -372,3 +372,28 @@ The following failures were met in the model bench.
      - Node A starts 0.1 ohm times the load above VOUT, and VOUT at the model's mean. The
        loop's figures still come from an 8 us settle against the eff bench's 20 us, so its
        ripple and efficiency are compared with the model only as printed figures.
+   * - The injection network fitted to its two AC responses alone (FB over SW, and SW's input
+       admittance) gave rth 247 kohm and tau 6.01 us on the drawn core at typical, 18 % and 9 %
+       low, with a smaller fit error than the true elements.
+     - The split between Cc and Cr is weakly determined by those responses, and a 0.4 %
+       departure from the lumped network (resistor end capacitance, extracted wiring) moved it.
+     - The operating point's Thevenin resistance at FB is a third term of the least squares.
+       The fit gives cc 8.03 pF, rth 300 kohm and tau 6.64 us, and holds to 3 % up to 200 kHz.
+   * - The lumped network leaves out about 11 ns of lag of the ramp at FB behind SW (10.5 to
+       12.4 ns over the corners), which is about 10 % of the switching frequency at typical.
+     - Above about 300 kHz the capacitance of Rr's long rppd body to the substrate takes
+       current from SW and delays the ramp, while its size at 2 MHz stays within 0.4 %.
+     - The AC run goes on to 10 MHz, the lag at the switching frequency is a parameter
+       (ramp_delay), and the model adds it to the loop delay on both edges.
+   * - The comparator's delays came out at 10.0 and 8.3 ns with a 20 ns timestep, against
+       15.7 and 17.4 ns with 1 ns, and negative with 50 ns.
+     - The delay is read from two crossings less than one step apart.
+     - The trip deck runs with a 10 ns step and trtol=1, within 0.1 ns of a 2 ns run in about
+       30 s, and a delay outside 0.5 to 500 ns fails the run.
+   * - SS started ramping 0.5 to 2.4 us after BIASOK rose, so a straight line fitted from 1 us
+       took in the knee.
+     - At a start from EN low, IBSS sits near 0.24 V and must first lift its own node to the
+       pass device's threshold.
+     - The fit starts 4 us after BIASOK and runs 8 us, and the lag (ss_ramp_delay) is a
+       parameter that the start-up time adds.
+

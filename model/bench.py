@@ -25,7 +25,8 @@ from model.spice import SimulationError, run                          # noqa: E4
 
 LOAD = 0.03
 STARTUP_LOAD = 0.01
-CURVE_LOADS = (0.005, 0.01, 0.02, 0.03, 0.04, 0.05)
+ROW_LOADS = (0.005, 0.03, 0.05)
+CURVE_LOADS = (0.005, 0.0075, 0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04, 0.045, 0.05)
 SWITCH_CURRENT = 0.1
 NOISE_LOW = 1e3
 
@@ -33,9 +34,9 @@ NOISE_LOW = 1e3
 # the plan's typical frequency at every corner.
 DRIVER_FREQUENCY = 2.1e6
 
-# short loop: the preset settles in 8 us, and 6 us hold 10 periods at the slow corner
+# short loop: the preset settles in 8 us, and 7 us hold 10 whole periods down to 1.6 MHz
 LOOP_SETTLE = 8e-6
-LOOP_SPAN = 6e-6
+LOOP_SPAN = 7e-6
 LOOP_PERIODS = 10
 
 
@@ -47,6 +48,7 @@ BLOCK_FIGURES = {
     "cc":               ("block_cc_pf",                1e12),
     "rth":              ("block_rth_kohm",             1e-3),
     "cfb":              ("block_cfb_pf",               1e12),
+    "ramp_delay":       ("block_ramp_delay_ns",        1e9),
     "window":           ("block_window_mv",            1e3),
     "centre":           ("block_centre_mv",            1e3),
     "handover":         ("block_handover_mv",          1e3),
@@ -65,6 +67,7 @@ BLOCK_FIGURES = {
     "biasok_delay":     ("block_biasok_delay_us",      1e6),
     "ss_release":       ("block_ss_release_mv",        1e3),
     "ss_slope":         ("block_ss_slope_mv_per_us",   1e-3),
+    "ss_ramp_delay":    ("block_ss_ramp_delay_us",     1e6),
     "iq":               ("block_iq_ua",                1e6),
 }
 
@@ -109,8 +112,11 @@ def transistor_loop(work, header, netlist, vout_start):
     params = {"iload": LOAD, "settle": LOOP_SETTLE, "span": LOOP_SPAN, "step": 1e-9,
               "vout_start": vout_start}
     run("loop", work, header, netlist, params)
-    waves = measure.read_waves(Path(work) / "loop" / "waves.dat", measure.LOOP)
-    return measure.loop_figures(waves, LOOP_SETTLE, LOOP_PERIODS)
+    try:
+        waves = measure.read_waves(Path(work) / "loop" / "waves.dat", measure.LOOP)
+        return measure.loop_figures(waves, LOOP_SETTLE, LOOP_PERIODS)
+    except measure.MeasureError as error:
+        raise SimulationError(f"loop: {error}") from None
 
 
 def commit():
@@ -123,24 +129,28 @@ def commit():
 
 
 def predict(parameters):
-    """The model's figures at the load, the start-up time and the efficiency curve."""
+    """The model's figures at the loads of the loop rows, the start-up time and the curve."""
     state = equations.steady_state(parameters, LOAD)
-    vout_ripple, current_ripple = equations.ripple(state)
+    _, current_ripple = equations.ripple(state)
     loss, minor, supplied, delivered = equations.losses(parameters, state)
     budget = equations.dc_error_budget(parameters, state)
     figures = {
         "settle_us":                  1e6 * equations.startup_time(parameters, STARTUP_LOAD),
         "model_fsw_mhz":              1e-6 * state["frequency"],
-        "model_vout_mean_v":          equations.mean(state, state["waves"]["vout"]),
         "model_fsw_first_order_mhz":  1e-6 * equations.frequency_first_order(parameters),
         "model_ramp_reach_mv":        1e3 * equations.ramp_reach(parameters),
-        "model_ripple_mv":            1e3 * vout_ripple,
         "model_inductor_ripple_ma":   1e3 * current_ripple,
-        "model_efficiency_pct":       equations.efficiency(parameters, state),
         "model_power_out_mw":         1e3 * delivered,
         "model_power_balance_uw":     1e6 * (supplied - delivered - loss["inductor_dcr"] - loss["inductor_ac"]
                                              - loss["conduction"] - sum(minor.values())),
     }
+    for load in ROW_LOADS:
+        at = state if load == LOAD else equations.steady_state(parameters, load)
+        tag = f"{1e3 * load:g}ma"
+        figures[f"model_fsw_{tag}_mhz"] = 1e-6 * at["frequency"]
+        figures[f"model_ripple_{tag}_mv"] = 1e3 * equations.ripple(at)[0]
+        figures[f"model_efficiency_{tag}_pct"] = equations.efficiency(parameters, at)
+        figures[f"model_vout_mean_{tag}_v"] = equations.mean(at, at["waves"]["vout"])
     figures |= {f"model_dc_{name}_pct": value for name, value in budget.items()}
     figures |= {f"model_loss_{name}_mw": 1e3 * value for name, value in (loss | minor).items()}
     curve = [(1e3 * load, equations.efficiency(parameters, equations.steady_state(parameters, load)))
@@ -162,19 +172,16 @@ def main():
         figures["model_noise_vout_estimate_uv"] = 1e6 * noise["noise_fb"] / parameters["ratio"]
         figures["block_rppd_noise_ratio"] = noise["rppd_noise_ratio"]
 
-        loop = transistor_loop(work, header, netlist, figures["model_vout_mean_v"])
+        loop = transistor_loop(work, header, netlist, figures["model_vout_mean_30ma_v"])
     except (SimulationError, equations.ParameterError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
+    # The loop's own 8 us settle leaves the injection network's slow modes (Rr Cr, and Cc into
+    # the divider) still moving the output a little, which frequency does not feel but ripple
+    # and efficiency do, so only its frequency is compared here.
     figures["loop_fsw_mhz"] = loop["fsw_mhz"]
-    figures["loop_ripple_mv"] = loop["ripple_mv"]
-    figures["loop_efficiency_pct"] = loop["efficiency_pct"]
-    figures["loop_vout_error_pct"] = loop["vout_error_pct"]
     figures["fsw_error_pct"] = 100 * abs(figures["model_fsw_mhz"] - loop["fsw_mhz"]) / loop["fsw_mhz"]
-    figures["ripple_error_pct"] = 100 * abs(figures["model_ripple_mv"] - loop["ripple_mv"]) / loop["ripple_mv"]
-    figures["efficiency_error_pct"] = (100 * abs(figures["model_efficiency_pct"] - loop["efficiency_pct"])
-                                       / loop["efficiency_pct"])
 
     for name, (label, scale) in BLOCK_FIGURES.items():
         figures[label] = scale * parameters[name]

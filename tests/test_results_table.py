@@ -37,14 +37,22 @@ class Table(unittest.TestCase):
         values = results_table.values_of(CASES / "table_values.csv")
         lines = results_table.table(ROWS, values, "run X", "on the schematic").splitlines()
         self.assertEqual(lines[0], "Figures from run X, on the schematic.")
-        self.assertEqual(lines[4], "| peak | at most 2 mA | 1.5 | 2.5 | no figure | no |")
-        self.assertEqual(lines[5], "| gain | at least 80 % | 85 | no figure | 79 | no |")
-        self.assertEqual(lines[6], "| window | at least 25 and at most 50 mV | 49 | no figure | no figure | no |")
+        self.assertEqual(lines[4], "| peak | at most 2 mA | 1.5 | 2.5 | no figure | transistors | no |")
+        self.assertEqual(lines[5], "| gain | at least 80 % | 85 | no figure | 79 | transistors | no |")
+        self.assertEqual(lines[6], "| window | at least 25 and at most 50 mV | 49 | no figure | no figure | transistors | no |")
 
     def test_met_row(self):
         values = {"peak": {corner: [1.0] for corner in results_table.CORNERS}}
         line = results_table.table([PEAK], values, "run X", "here").splitlines()[-1]
-        self.assertEqual(line, "| peak | at most 2 mA | 1 | 1 | 1 | yes |")
+        self.assertEqual(line, "| peak | at most 2 mA | 1 | 1 | 1 | transistors | yes |")
+
+    def test_model_row_names_the_model(self):
+        row = {"name": "settle", "figure": "model.settle_us", "max": 400, "unit": "us"}
+        values = {"settle": {corner: [150.0] for corner in results_table.CORNERS}}
+        line = results_table.table([row], values, "run X", "here", "extracted").splitlines()[-1]
+        self.assertEqual(line, "| settle | at most 400 us | 150 | 150 | 150 | model | yes |")
+        other = results_table.table([PEAK], {}, "run X", "here", "extracted").splitlines()[-1]
+        self.assertIn("| extracted |", other)
 
 
 class BadInput(unittest.TestCase):

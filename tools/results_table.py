@@ -53,9 +53,14 @@ def corners_of(row):
     return row.get("corners") or (["typical"] if row.get("samples") else CORNERS)
 
 
-def table(rows, values, run, source):
+def source_of(row, label):
+    """The model bench's rows come from the model, every other row from the transistors."""
+    return "model" if row["figure"].split(".")[0] == "model" else label
+
+
+def table(rows, values, run, source, label="transistors"):
     lines = [f"Figures from {run}, {source}.", "",
-             "| Row | Limit | Typical | Slow | Fast | Met |", "|---|---|---|---|---|---|"]
+             "| Row | Limit | Typical | Slow | Fast | Source | Met |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         measured = values.get(row["name"], {})
         cells = []
@@ -65,7 +70,8 @@ def table(rows, values, run, source):
         every = [value for numbers in measured.values() for value in numbers]
         built = all(measured.get(corner) for corner in corners_of(row))
         verdict = "stretch, " * bool(row.get("stretch")) + ("yes" if every and built and met(row, every) else "no")
-        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {verdict} |")
+        lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells)
+                     + f" | {source_of(row, label)} | {verdict} |")
     return "\n".join(lines)
 
 
@@ -75,6 +81,7 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/cinder_buck.limits.toml")
     parser.add_argument("--run", required=True, help="words that name the run")
     parser.add_argument("--source", required=True, help="words that say which netlists made the figures")
+    parser.add_argument("--label", default="transistors", help="the source column's word for a bench's figure")
     parser.add_argument("--marker", default="results", help="the table's name in its marker lines")
     parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
@@ -85,7 +92,7 @@ def main(argv=None):
         print(f"results_table.py: {readme} has no {begin} ... {end} lines", file=sys.stderr)
         return 1
     try:
-        body = table(rows_of(args.limits), values_of(args.values), args.run, args.source)
+        body = table(rows_of(args.limits), values_of(args.values), args.run, args.source, args.label)
     except (OSError, ValueError, KeyError) as error:
         print(f"results_table.py: {error}", file=sys.stderr)
         return 1

@@ -49,9 +49,10 @@ corner. Typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with the wcs passiv
 and dc_error_mismatch is the worst of ten fixed-seed mismatch samples at typical. Every row is
 simulated with the core extracted from its drawn layout (capacitance only), and the soft-start,
 the non-overlap generator and the power switches on the schematic. startup_time and
-model_fsw_agreement are the model's rows, and the model is not built yet. The tables are written
-by `tools/results_table.py` (`make table RUN=...`) from the run they name, and are not edited by
-hand. The design review's own rows and their figures are in `doc/design_review.rst`.
+model_fsw_agreement are the model's rows (section 8): the first is the model's start-up time,
+and the second compares the model's switching frequency with a transistor loop at 30 mA that
+the model bench runs itself. The tables are written by `tools/results_table.py`
+(`make table RUN=...`) from the run they name, and are not edited by hand. The design review's own rows and their figures are in `doc/design_review.rst`.
 
 <!-- results: begin -->
 Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 435d1bf on 2026-12-23, with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic.
@@ -103,10 +104,10 @@ Two commands do all the work on a machine that has the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make sim` | Draws the core, then runs the whole converter at the typical corner and 30 mA (the eff bench) and prints its figures |
-| `make check` | Runs the unit tests (the measurement code, the layout tables, the results table), draws the core, then runs `signoff run` whole on `signoff/cb_core.toml` and `signoff/cinder_buck.toml`, and prints `signoff/pending` |
+| `make check` | Runs the unit tests (the measurement code, the model, the layout tables, the tables and curves), draws the core, then runs `signoff run` whole on `signoff/cb_core.toml` and `signoff/cinder_buck.toml`, prints `signoff/pending`, and prints the model's figures beside the loop benches' (`tools/model_agreement.py`) |
 
-`make check` fails unless the last line of each sign-off is SIGNOFF PASS or SIGNOFF OPEN. Only a
-last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+`make check` fails unless the last line of each sign-off is SIGNOFF PASS or SIGNOFF OPEN and the
+model's comparison found every figure it reads. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
 pending list.
 
 Other targets are run by hand, outside CI.
@@ -117,6 +118,7 @@ Other targets are run by hand, outside CI.
 | `make crossings` | Runs each block's shortest bench at the crossings of the corners (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
 | `make picture` | Writes `doc/cb_core.png`, the drawn core, with `tools/core_picture.py` |
 | `make table RUN=...` | Writes the table of section 2 from the last `make check` |
+| `make curves MODEL_RUN=... SIGNOFF_RUN=...` | Runs the datasheet's curve benches at typical (`curves/curves.toml`) and draws the PNGs in `doc/` with `tools/curves.py` |
 
 ## 4 Tools
 
@@ -129,7 +131,7 @@ make (`.ci/run` installs those).
 | ngspice 45 with the kit's OSDI models | Every simulation |
 | KLayout 0.30 | Draws the core with the kit's PCells (`make layout`) |
 | IHP SG13G2 kit under `PDK_ROOT` | Device models of sg13_hv MOS, rhigh, rppd and cap_cmim, and the KLayout PCells (SG13_dev) |
-| Python 3 with NumPy | `benches/measure.py` and the tests |
+| Python 3 with NumPy, SciPy and matplotlib | `benches/measure.py`, the model, the curves and the tests |
 
 ## 5 Blocks
 
@@ -170,6 +172,7 @@ only.
 | core | `benches/core.sp` | trip points at VOUT, their midpoint and the window, VOUT swept at 0.5 mV/us with SW held at VOUT (`signoff/cb_core.toml`) |
 | nonoverlap | `benches/nonoverlap.sp` with `benches/measure.py switching` | dead times and overlap into cb_power and a real SW node |
 | leakage | `benches/leakage.sp` | MP off-current per um at L = 0.5, 0.6, 0.8 and 1.0 um |
+| model | `python3 model/bench.py`, decks in `model/decks/` | settle_us, fsw_error_pct, the model's figures (model_*), its own loop's frequency (loop_fsw_mhz) and the block parameters (block_*) |
 
 Each dead-time figure is the smallest dead time of that edge over the window, unless the largest
 exceeds 10 ns, in which case it is the largest. The design review and its covering runs are in
