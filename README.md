@@ -200,3 +200,19 @@ layout that `make layout` draws.
 
 ![cb_core, drawn](doc/cb_core.png)
 
+
+## 8 Model
+
+`model/equations.py` holds the converter as one linear circuit for each state of the switches,
+with the power stage, the board's inductor and capacitor, and the ripple-injection network, and
+solves its periodic steady state exactly for the on-time and off-time at which FB meets the
+comparator's trip points one loop delay before each switch edge. It gives the switching
+frequency, ripple, output level and its systematic DC-error budget, the loss breakdown, and the
+start-up time, with the hand-over from SS to REF worked out from the measured shift of the
+threshold with SS at REF. The model bench (`model/bench.py`) measures every parameter at the
+corner through the same netlists as the other benches, the core as extracted, prints the
+model's figures under `model_*`, and runs the transistor loop at 30 mA for its own comparison of
+the switching frequency. Comparator noise is an estimate from .noise and is printed as one. The
+planted soft-start fault (a capacitor ten times its size) fails startup_time at every corner, so
+the model is seen to take its slope from the soft-start's own simulation. `doc/datasheet.rst`
+gives the model's tables at each corner and its agreement with the loop benches.
