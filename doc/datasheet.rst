@@ -217,7 +217,11 @@ still moving a little through the injection network's slow modes.
 
 .. model agreement: end
 
-AGREEMENT_TEXT
+In the run of these tables the model's frequency is about 2 % below the transistors' at every
+corner and load, its efficiency within 1.2 % and its output level within 0.03 %. The largest gap
+is the output ripple at the fast corner, 14 % below the transistors at 50 mA. No run has
+established its cause. The model leaves out the switch node's excursions beyond the rails during
+the dead times, among other second-order effects. No gap is past 20 %.
 
 7.3 DC-error budget
 -------------------

@@ -194,17 +194,24 @@ class Run:
 # ---------------------------------------------------------------- tables
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.5g}"
 
 
 def spread(by_corner):
-    """Min, typical and max over the corners; a figure of one corner alone is its typical."""
+    """Min, typical and max over the corners and loads.
+
+    Typical is the typical corner's figure, both figures where it has two loads, or the mean
+    of a mismatch run's samples. A figure of the typical corner alone has no min or max.
+    """
     every = [value for values in by_corner.values() for value in values]
     if not every:
         raise TableError("a row without figures")
-    typical = by_corner.get("typical")
-    typical_text = "/".join(number(value) for value in sorted(set(typical))) if typical else ""
-    if len(by_corner) == 1 and typical:
+    typical = by_corner.get("typical", [])
+    if len(typical) > 2:
+        typical_text = f"{number(sum(typical) / len(typical))} (mean)"
+    else:
+        typical_text = "/".join(number(value) for value in typical)
+    if len(every) == 1 and typical:
         return "", typical_text, ""
     return number(min(every)), typical_text, number(max(every))
 
@@ -254,7 +261,7 @@ def agreement(spec):
         compared = model_agreement.compare(spec)
     except model_agreement.AgreementError as error:
         raise TableError(str(error)) from None
-    rows = [[corner, f"{1e3 * load:g} mA", name, number(model), number(transistors), f"{gap:+.1f}"]
+    rows = [[corner, f"{1e3 * load:g} mA", name, number(model), number(transistors), f"{gap:+.2f}"]
             for corner, load, name, _, model, transistors, gap in compared]
     return list_table(["Corner", "Load", "Figure", "Model", "Transistors", "Gap %"], rows,
                       "14 12 22 17 17 18")
