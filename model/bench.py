@@ -9,7 +9,6 @@ model_*, the transistor loop's under loop_*, and the block parameters under bloc
 Exits 1 when a simulation fails or a parameter is missing.
 """
 
-import importlib.util
 import json
 import os
 import subprocess
@@ -21,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import equations                                          # noqa: E402
 from model.characterise import comparator, divider, power, softstart  # noqa: E402
+from model import spice                                              # noqa: E402
 from model.spice import SimulationError, run                          # noqa: E402
 
 LOAD = 0.03
@@ -72,13 +72,6 @@ BLOCK_FIGURES = {
 }
 
 
-def load_measure():
-    spec = importlib.util.spec_from_file_location("measure", ROOT / "benches" / "measure.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def environment():
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
     if missing := [name for name in names if not os.environ.get(name)]:
@@ -108,7 +101,7 @@ def characterise(work, header, netlist, vdd):
 
 
 def transistor_loop(work, header, netlist, vout_start):
-    measure = load_measure()
+    measure = spice.load_measure()
     params = {"iload": LOAD, "settle": LOOP_SETTLE, "span": LOOP_SPAN, "step": 1e-9,
               "vout_start": vout_start}
     run("loop", work, header, netlist, params)

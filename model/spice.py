@@ -8,6 +8,7 @@ options), cells.spice (the cells as signoff gives them) and params.inc (this run
 lines), all three written into its folder, and prints its figures as "name = number".
 """
 
+import importlib.util
 import math
 import os
 import re
@@ -25,6 +26,23 @@ FAILURES = ("timestep too small", "simulation(s) aborted", "no such vector", "er
 
 class SimulationError(Exception):
     pass
+
+
+def within(name, value, limits):
+    """The value, or ValueError where it lies outside the physical range given."""
+    low, high = limits
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {value:.4g} lies outside {low:g} to {high:g}")
+    return value
+
+
+def load_measure():
+    """The loop benches' measurement script, benches/measure.py, loaded by path."""
+    path = ROOT / "benches" / "measure.py"
+    specification = importlib.util.spec_from_file_location("measure", path)
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
 
 
 def spiceinit(pdk_root):

@@ -8,9 +8,7 @@ post.log files and the model bench's model.json at each corner."""
 
 import argparse
 import csv
-import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -19,7 +17,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_agreement  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
-LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 
 # electrical characteristics: (parameter, conditions, unit, source, where the figure lives)
 # A row's figure is ("row", NAME) for a values.csv row, ("loop", BENCH, LOAD, FIGURE) for a loop
@@ -133,29 +130,17 @@ def read_values(path):
 
 
 def read_post_log(path):
-    if not path.is_file():
-        raise TableError(f"no file {path}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = LINE.match(line)
-        if not match:
-            raise TableError(f"{path}: not a figure: {line.strip()[:60]}")
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise TableError(f"{path}: not a number: {match.group(2)}") from None
-    return figures
+    try:
+        return model_agreement.read_post_log(path)
+    except model_agreement.AgreementError as error:
+        raise TableError(str(error)) from None
 
 
 def read_model(path):
-    if not path.is_file():
-        raise TableError(f"no file {path}")
     try:
-        return json.loads(path.read_text())["figures"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise TableError(f"{path}: unreadable model record ({error})") from None
+        return model_agreement.read_model(path)
+    except model_agreement.AgreementError as error:
+        raise TableError(str(error)) from None
 
 
 class Run:

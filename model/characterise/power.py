@@ -2,7 +2,6 @@
 # power.py   power switches and non-overlap driver figures
 # ----------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -26,23 +25,10 @@ SWITCH_FIGURES = ("rp_on", "vgs_p", "rn_on", "vgs_n", "v_dead_low", "v_dead_high
 DRIVER_COLUMNS = ("gp", "gn", "sw", "vddp", "cmp", "drive_current", "drive_supply")
 
 
-def load_measure():
-    """The loop benches' measurement script, loaded by path."""
-    path = Path(spice.ROOT) / "benches" / "measure.py"
-    specification = importlib.util.spec_from_file_location("measure", path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
+measure = spice.load_measure()
+within = spice.within
 
 
-measure = load_measure()
-
-
-def within(name, value, limits):
-    low, high = limits
-    if not low <= value <= high:
-        raise ValueError(f"{name} = {value:.4g} lies outside {low:g} to {high:g}")
-    return value
 
 
 # ---------------------------------------------------------------- switches

@@ -2,7 +2,6 @@
 # softstart.py   BIASOK delay, soft-start ramp and controller current
 # ----------------------------------------------------------------------------
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -23,23 +22,10 @@ CURRENT_RANGE  = (1e-6, 1e-3)      # A
 COLUMNS = ("en", "vdda", "biasok", "ss", "cmp", "vdda_current")
 
 
-def load_measure():
-    """The loop benches' measurement script, loaded by path."""
-    path = Path(spice.ROOT) / "benches" / "measure.py"
-    specification = importlib.util.spec_from_file_location("measure", path)
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
+measure = spice.load_measure()
+within = spice.within
 
 
-measure = load_measure()
-
-
-def within(name, value, limits):
-    low, high = limits
-    if not low <= value <= high:
-        raise ValueError(f"{name} = {value:.4g} lies outside {low:g} to {high:g}")
-    return value
 
 
 # ---------------------------------------------------------------- ramp
