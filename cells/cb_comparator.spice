@@ -37,26 +37,29 @@ XMPDUM1   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u 
 XMPDUM2   pre_fb     VDDA       tail       tail       sg13_hv_pmos w=40u   l=1u ng=8 $ balances the SS drain load
 
 * resistor loads
-* Both loads return through one shared resistor, which lifts the outputs to
-* about 0.3 V without adding differential gain, so the input devices stay
-* saturated with FB or SS at 0 V. Outputs much below 0.2 V push the latch
-* inputs into triode and the window collapses. Every resistor is drawn as
-* three series segments, and each segment is listed here.
-XRFB1A    pre_fb      rfb1_1      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRFB1B    rfb1_1      rfb1_2      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRFB1C    rfb1_2      pre_fb_mid  AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRFB2A    pre_fb_mid  rfb2_1      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRFB2B    rfb2_1      rfb2_2      AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRFB2C    rfb2_2      pre_common  AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRREF1A   pre_ref     rref1_1     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRREF1B   rref1_1     rref1_2     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRREF1C   rref1_2     pre_ref_mid AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRREF2A   pre_ref_mid rref2_1     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRREF2B   rref2_1     rref2_2     AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRREF2C   rref2_2     pre_common  AGND rppd w=1u l=10u b=0 $ 7.8 kohm unit in three segments, two units for a gain of 2.4
-XRCOMA    pre_common  rcom_1      AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, sets the 0.3 V output level
-XRCOMB    rcom_1      rcom_2      AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, sets the 0.3 V output level
-XRCOMC    rcom_2      AGND        AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, sets the 0.3 V output level
+* Both loads return through one shared resistor, which lifts the outputs
+* without adding differential gain, so the input devices stay saturated with
+* FB or SS at 0 V. The output level is the latch inputs' headroom, and the
+* latch window shrinks with it. With 15.6 kohm loads the level fell to 0.35 V
+* at fast process with wcs rppd and the window at FB to 25.5 mV. Loads of
+* 22.6 kohm raise the level and the gain together, so the window holds over
+* the passives. Every resistor is drawn as three series segments, and each
+* segment is listed here.
+XRFB1A    pre_fb      rfb1_1      AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRFB1B    rfb1_1      rfb1_2      AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRFB1C    rfb1_2      pre_fb_mid  AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRFB2A    pre_fb_mid  rfb2_1      AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRFB2B    rfb2_1      rfb2_2      AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRFB2C    rfb2_2      pre_common  AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRREF1A   pre_ref     rref1_1     AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRREF1B   rref1_1     rref1_2     AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRREF1C   rref1_2     pre_ref_mid AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRREF2A   pre_ref_mid rref2_1     AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRREF2B   rref2_1     rref2_2     AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRREF2C   rref2_2     pre_common  AGND rppd w=1u l=14.5u b=0 $ 11.3 kohm unit in three segments, two units for a gain of about 3
+XRCOMA    pre_common  rcom_1      AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, lifts the output level
+XRCOMB    rcom_1      rcom_2      AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, lifts the output level
+XRCOMC    rcom_2      AGND        AGND rppd w=1u l=9u b=0 $ 7 kohm in three segments, lifts the output level
 
 * ---- hysteresis latch -------------------------------------------------------------
 * The latch stage runs at twice the currents and widths of its first cut, which

@@ -424,10 +424,10 @@ def comparator(drawing):
 
     # bias mirror and preamplifier loads
     loads = {
-        "XRFB1":  ("pre_fb", "pre_fb_mid", 30),
-        "XRFB2":  ("pre_fb_mid", "pre_common", 30),
-        "XRREF1": ("pre_ref", "pre_ref_mid", 30),
-        "XRREF2": ("pre_ref_mid", "pre_common", 30),
+        "XRFB1":  ("pre_fb", "pre_fb_mid", 43.5),
+        "XRFB2":  ("pre_fb_mid", "pre_common", 43.5),
+        "XRREF1": ("pre_ref", "pre_ref_mid", 43.5),
+        "XRREF2": ("pre_ref_mid", "pre_common", 43.5),
         "XRCOM":  ("pre_common", "AGND", 27),
     }
     resistors = [Resistor(name, "rppd", 1, loads[name][2], LOAD_SEGMENTS, p=loads[name][0], n=loads[name][1])
