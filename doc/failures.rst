@@ -153,8 +153,21 @@ extracted netlist unless stated.
        17.0 ns slow and 24.8 ns fast on the extracted core. With the enable receiver of
        section 2 the same bench gives 20.01 ns typical, 17.65 ns slow and 24.81 ns fast
        (signoff run of the bias and comparator rows alone, on the circuits of commit 2a89b42,
-       which added the receiver). Typical and fast miss, and comparator_delay stays pending
-       with those figures.
+       which added the receiver). The preamplifier loads of 22.6 kohm a side, which hold the
+       window over the passives (corner crossings, section 3), also shortened it to 18.53 ns
+       typical, 17.15 ns slow and 21.05 ns fast (comparator bench on the extracted core,
+       uncommitted change on top of commit 918d873). Fast still misses, and comparator_delay
+       stays pending with that figure.
+   * - The core's window at VOUT was 47.6 mV at the crossing of fast process with wcs
+       passives, against 50 mV, and the window at FB spanned 25.5 to 48.0 mV over the
+       crossings (make crossings on commit 2a89b42).
+     - The rppd corner moves it, not the cap corner. The conducting latch input sat only 0.15
+       to 0.19 V below the latch tail, in triode, so the latch window followed the preamplifier
+       outputs' level. That level fell from 0.386 to 0.345 V at fast with wcs rppd, because the
+       bias current falls about as R^-1.6 while the loads rise only as R.
+     - Preamplifier load units of 11.3 kohm (22.6 kohm a side) raise the level and the gain
+       together. The window at FB spans 29.8 to 37.8 mV over the corners and crossings, and
+       the core window 55.4 to 73.6 mV (corner crossings, section 3).
    * - The schematic without its wire loads stopped on its timestep in 2 of 30 mismatch seeds
        at 44.8 us.
      - The latch nodes without wiring, as in section 2.
