@@ -9,7 +9,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIG  := signoff/cinder_buck.toml
 CORE    := signoff/cb_core.toml
 
-.PHONY: sim layout picture test check crossings table clean
+.PHONY: sim layout picture test check crossings curves table clean
 
 # whole converter at typical, 30 mA
 sim: layout
@@ -48,6 +48,28 @@ picture: layout
 # crossings of the corners, outside CI
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml 2>&1 | tee build/crossings.log
+
+# datasheet curves, outside CI: three typical runs on the extracted core (about an hour on one
+# thread), then the plots, with the model's CORNER/model.json files from MODEL_RUN and the
+# transistor points from SIGNOFF_RUN, a sign-off run's spec folder
+# signoff empties a run folder as it starts, so the commit is taken before each run and written after it.
+curves: layout
+	@test -n "$(MODEL_RUN)" || { echo "make curves: MODEL_RUN must name the model's run folder, holding CORNER/model.json"; exit 1; }
+	@test -n "$(SIGNOFF_RUN)" || { echo "make curves: SIGNOFF_RUN must name a sign-off run's spec folder"; exit 1; }
+	@for corner in typical slow fast; do \
+	  test -f $(MODEL_RUN)/$$corner/model.json || { echo "make curves: no $(MODEL_RUN)/$$corner/model.json"; exit 1; }; \
+	done
+	@test -d $(SIGNOFF_RUN) || { echo "make curves: no folder $(SIGNOFF_RUN)"; exit 1; }
+	@for bench in steady startup load_step; do \
+	  commit=$$(git rev-parse --short HEAD) || exit 1; \
+	  $(SIGNOFF) sim curves/curves.toml $$bench --corner typical -j 1 --out build/curves/$$bench || exit 1; \
+	  echo $$commit > build/curves/$$bench/commit.txt; \
+	done
+	$(PYTHON) tools/curves.py steady --run build/curves/steady --out doc/steady.png
+	$(PYTHON) tools/curves.py startup --run build/curves/startup --out doc/startup.png
+	$(PYTHON) tools/curves.py load_step --run build/curves/load_step --out doc/load_step.png
+	$(PYTHON) tools/curves.py efficiency $(foreach corner,typical slow fast,--model $(MODEL_RUN)/$(corner)/model.json) --signoff $(SIGNOFF_RUN) --out doc/efficiency.png
+	$(PYTHON) tools/curves.py losses $(foreach corner,typical slow fast,--model $(MODEL_RUN)/$(corner)/model.json) --out doc/losses.png
 
 # README's tables of results, from the last make check
 table:

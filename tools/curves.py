@@ -1,0 +1,486 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# curves.py   datasheet curves and their figures from named runs
+# ----------------------------------------------------------------------------
+"""Figures of the curve benches, and the datasheet's PNG plots from their runs and the model's."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from measure import MeasureError, average, crossings, read_waves  # noqa: E402
+
+CORNERS = ["typical", "slow", "fast"]
+LOSSES = ["inductor_dcr", "inductor_ac", "conduction", "switch_node", "dead_time", "gate_drive", "controller"]
+LOSS_LABELS = {
+    "inductor_dcr": "Inductor DCR",
+    "inductor_ac":  "Inductor AC loss",
+    "conduction":   "Switch conduction",
+    "switch_node":  "Switch node charge",
+    "dead_time":    "Dead-time diode",
+    "gate_drive":   "Gate drive",
+    "controller":   "Controller",
+}
+COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+
+SETTLE_SHARE = 0.02      # start-up band, share of the final VOUT
+FINAL_SPAN = 10e-6       # VOUT's final value is its mean over this last span, s
+LEVEL_SPAN = 5e-6        # a load step's pre-step level is VOUT's mean over this span before it, s
+RECOVERY_BAND = 10e-3    # a load step has recovered once VOUT stays this close to its pre-step level, V
+LEAST_PERIODS = 3
+
+FIGURE_SIZE = (6.0, 3.5)
+DPI = 100
+
+STEADY = ["vout", "sw", "il", "fb", "vddp"]
+STARTUP = ["vout", "il", "ss", "en"]
+LOAD_STEP = ["vout", "iout"]
+
+
+class CurveError(MeasureError):
+    pass
+
+
+# ---------------------------------------------------------------- measurements
+
+def last_entry(time, signal, level, band, start, stop):
+    """Time at which signal last comes inside level +- band in [start, stop], or start if it never
+    leaves. It must be inside at stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise CurveError(f"no samples between {start:g} and {stop:g} s")
+    times, values = time[inside], signal[inside]
+    outside = np.abs(values - level) > band
+    if outside[-1]:
+        raise CurveError(f"still {abs(values[-1] - level) * 1e3:.3g} mV from {level:.4g} V at {stop:g} s, "
+                         f"outside the {band * 1e3:.3g} mV band")
+    if not outside.any():
+        return start
+    last = np.nonzero(outside)[0][-1]
+    edge = level + band if values[last] > level else level - band
+    share = (values[last] - edge) / (values[last] - values[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]))
+
+
+def release_time(waves):
+    """EN rising through half its final level, the first time."""
+    en = waves["en"]
+    if en[-1] <= 0:
+        raise CurveError("EN ends low, so there is no release")
+    edges = crossings(waves["time"], en, en[-1] / 2, rising=True)
+    if len(edges) == 0:
+        raise CurveError("EN never rises through half its final level")
+    return float(edges[0])
+
+
+def startup_figures(waves):
+    time, vout = waves["time"], waves["vout"]
+    stop = float(time[-1])
+    release = release_time(waves)
+    if stop - FINAL_SPAN <= release:
+        raise CurveError(f"the run ends {(stop - release) * 1e6:.3g} us after the release, "
+                         f"within the {FINAL_SPAN * 1e6:g} us final span")
+    final = average(time, vout, stop - FINAL_SPAN, stop)
+    if final <= 0:
+        raise CurveError(f"VOUT ends at {final:.4g} V")
+    entry = last_entry(time, vout, final, SETTLE_SHARE * final, release, stop)
+    if entry >= stop - FINAL_SPAN:
+        raise CurveError(f"VOUT enters its 2% band only at {entry * 1e6:.4g} us, inside the final span")
+    after = time >= release
+    return {
+        "settle_us": 1e6 * (entry - release),
+        "vout_final_v": final,
+        "il_peak_ma": 1e3 * float(np.max(np.abs(waves["il"][after]))),
+        "release_us": 1e6 * release,
+    }
+
+
+def steady_figures(waves):
+    time = waves["time"]
+    edges = crossings(time, waves["sw"], waves["vddp"] / 2, rising=True)
+    if len(edges) < LEAST_PERIODS + 1:
+        raise CurveError(f"{max(len(edges) - 1, 0)} whole periods saved, {LEAST_PERIODS} needed")
+    first, last = float(edges[0]), float(edges[-1])
+    span = (time >= first) & (time <= last)
+    vout, il = waves["vout"][span], waves["il"][span]
+    return {
+        "fsw_mhz": 1e-6 * (len(edges) - 1) / (last - first),
+        "vout_mean_v": average(time, waves["vout"], first, last),
+        "ripple_mv": 1e3 * float(np.ptp(vout)),
+        "il_mean_ma": 1e3 * average(time, waves["il"], first, last),
+        "il_ripple_ma": 1e3 * float(np.ptp(il)),
+    }
+
+
+def step_response(waves, edge, stop, rising):
+    """Signed largest VOUT deviation from the pre-step level (V) and the recovery time (s) of
+    the load edge starting at edge, looked at until stop."""
+    time, vout, iout = waves["time"], waves["vout"], waves["iout"]
+    if not time[0] <= edge - LEVEL_SPAN < edge < stop <= time[-1]:
+        raise CurveError(f"an edge at {edge * 1e6:g} us does not fit the run")
+    load_before = average(time, iout, edge - LEVEL_SPAN, edge)
+    load_after = average(time, iout, stop - LEVEL_SPAN, stop)
+    if (load_after > load_before) != rising:
+        raise CurveError(f"the load goes from {load_before * 1e3:.3g} to {load_after * 1e3:.3g} mA "
+                         f"at {edge * 1e6:g} us, not {'up' if rising else 'down'}")
+    level = average(time, vout, edge - LEVEL_SPAN, edge)
+    inside = (time >= edge) & (time <= stop)
+    deviation = vout[inside] - level
+    worst = float(deviation[np.argmax(np.abs(deviation))])
+    recovery = last_entry(time, vout, level, RECOVERY_BAND, edge, stop) - edge
+    return worst, recovery, level, load_before, load_after
+
+
+def load_step_figures(waves, rise, fall):
+    if not rise < fall:
+        raise CurveError("the load must rise before it falls")
+    up = step_response(waves, rise, fall, rising=True)
+    down = step_response(waves, fall, float(waves["time"][-1]), rising=False)
+    return {
+        "rise_deviation_mv": 1e3 * up[0],
+        "rise_recovery_us": 1e6 * up[1],
+        "fall_deviation_mv": 1e3 * down[0],
+        "fall_recovery_us": 1e6 * down[1],
+        "vout_light_v": up[2],
+        "vout_heavy_v": down[2],
+        "load_light_ma": 1e3 * up[3],
+        "load_heavy_ma": 1e3 * up[4],
+    }
+
+
+# ---------------------------------------------------------------- runs and model
+
+def run_folder(run, bench):
+    """The one corner folder of bench in a `signoff sim --out RUN` folder, and its corner."""
+    bench_folder = Path(run) / "spec" / bench
+    if not bench_folder.is_dir():
+        raise CurveError(f"no bench folder {bench_folder}")
+    corners = sorted(path for path in bench_folder.iterdir() if path.is_dir())
+    if len(corners) != 1:
+        raise CurveError(f"{bench_folder}: {len(corners)} corner folders, one expected")
+    return corners[0], corners[0].name
+
+
+def run_commit(run):
+    path = Path(run) / "commit.txt"
+    if not path.is_file():
+        raise CurveError(f"no {path}")
+    commit = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        raise CurveError(f"{path}: not a commit: {commit[:40]!r}")
+    return commit
+
+
+def run_source(folder):
+    """Which cells a run simulated from their layout, read from the cells.spice that signoff wrote."""
+    path = Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise CurveError(f"no {path}")
+    extracted, schematic = [], []
+    for line in path.read_text(errors="replace").splitlines():
+        if match := re.fullmatch(r"\* (cb_\w+)(, extracted by \w+)?", line.strip()):
+            (extracted if match.group(2) else schematic).append(match.group(1))
+    if not extracted and not schematic:
+        raise CurveError(f"{path}: no cell is named")
+    parts = []
+    if extracted:
+        parts.append(f"extracted layout ({', '.join(extracted)})")
+    if schematic:
+        parts.append(f"schematic ({', '.join(schematic)})")
+    return " and ".join(parts)
+
+
+def run_figures(folder, names):
+    """The figures that the bench's post step printed, which it does only after a clean ngspice run."""
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        raise CurveError(f"no {path}, so the run failed or was not measured")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if match := re.fullmatch(r"(\w+) = (\S+)", line.strip()):
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise CurveError(f"{path}: not a number: {line.strip()[:60]}") from None
+    if missing := [name for name in names if name not in figures]:
+        raise CurveError(f"{path}: no figure {', '.join(missing)}")
+    return figures
+
+
+def run_caption(run, bench):
+    folder, corner = run_folder(run, bench)
+    return f"Run {run}, commit {run_commit(run)}, {corner} corner, {run_source(folder)}."
+
+
+def read_model(path):
+    """One corner's model.json, checked: its corner, commit, losses and efficiency curve."""
+    path = Path(path)
+    if not path.is_file():
+        raise CurveError(f"no model file {path}")
+    try:
+        model = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CurveError(f"{path}: not JSON ({error})") from None
+    for key in ["corner", "commit", "losses_mw", "efficiency_curve"]:
+        if key not in model:
+            raise CurveError(f"{path}: no key {key}")
+    if model["corner"] not in CORNERS:
+        raise CurveError(f"{path}: unknown corner {model['corner']!r}")
+    losses = model["losses_mw"]
+    for name in LOSSES:
+        if name not in losses:
+            raise CurveError(f"{path}: no loss {name}")
+        losses[name] = number(losses[name], f"{path}: loss {name}")
+    curve = model["efficiency_curve"]
+    for key in ["iload_ma", "efficiency_pct"]:
+        if key not in curve:
+            raise CurveError(f"{path}: efficiency_curve has no {key}")
+        curve[key] = [number(value, f"{path}: {key}") for value in curve[key]]
+    if len(curve["iload_ma"]) != len(curve["efficiency_pct"]) or len(curve["iload_ma"]) < 2:
+        raise CurveError(f"{path}: iload_ma and efficiency_pct must be lists of one length, two or more")
+    if np.any(np.diff(curve["iload_ma"]) <= 0):
+        raise CurveError(f"{path}: iload_ma does not rise")
+    model["folder"] = path.parent
+    return model
+
+
+def number(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CurveError(f"{where}: not a number: {value!r}")
+    return float(value)
+
+
+def read_models(paths):
+    """The model of each corner, exactly one a corner."""
+    models = {}
+    for path in paths:
+        model = read_model(path)
+        if model["corner"] in models:
+            raise CurveError(f"{path}: a second model of corner {model['corner']}")
+        models[model["corner"]] = model
+    if missing := [corner for corner in CORNERS if corner not in models]:
+        raise CurveError(f"no model of corner {', '.join(missing)}")
+    return models
+
+
+def signoff_points(spec):
+    """{corner: [(iload_ma, efficiency_pct)]} from the loop runs of a sign-off spec folder."""
+    spec = Path(spec)
+    points = {}
+    for corner in CORNERS:
+        for bench, iload in [("reg", 0.005), ("eff", 0.03), ("reg", 0.05)]:
+            path = spec / bench / f"{corner}_iload_{iload:g}" / "post.log"
+            if not path.is_file():
+                raise CurveError(f"no {path}")
+            found = re.findall(r"^efficiency_pct\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.M)
+            if len(found) != 1:
+                raise CurveError(f"{path}: {len(found)} efficiency_pct lines, one expected")
+            try:
+                value = float(found[0])
+            except ValueError:
+                raise CurveError(f"{path}: efficiency_pct is not a number: {found[0]!r}") from None
+            if not math.isfinite(value):
+                raise CurveError(f"{path}: efficiency_pct is {found[0]}")
+            points.setdefault(corner, []).append((1e3 * iload, value))
+    return points
+
+
+def checkout_commit(folder):
+    """The commit checked out where a sign-off run was made. The clone must not have moved since."""
+    result = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CurveError(f"{folder}: not inside a git checkout, so its commit is unknown")
+    return result.stdout.strip()
+
+
+def model_caption(models):
+    folder = os.path.commonpath([str(model["folder"]) for model in models.values()])
+    commits = ", ".join(sorted({str(model["commit"]) for model in models.values()}))
+    return f"Model run {folder}, commit {commits}, corners {', '.join(CORNERS)}, source model."
+
+
+# ---------------------------------------------------------------- plots
+
+def new_figure(rows, title):
+    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=FIGURE_SIZE, dpi=DPI, squeeze=False)
+    figure.suptitle(title, fontsize=10)
+    return figure, axes[:, 0]
+
+
+def finish(figure, caption, out):
+    figure.text(0.01, 0.01, caption, fontsize=5.5, ha="left", va="bottom", wrap=True)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    for axis in figure.axes:
+        axis.tick_params(labelsize=7)
+        axis.yaxis.label.set_size(7)
+        axis.xaxis.label.set_size(7)
+        axis.grid(True, linewidth=0.3)
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_steady(run, out):
+    folder, _ = run_folder(run, "steady")
+    waves = read_waves(folder / "waves.dat", STEADY)
+    run_figures(folder, ["fsw_mhz"])
+    caption = run_caption(run, "steady")
+    time = 1e6 * waves["time"]
+    figure, axes = new_figure(4, "Switching waveforms at 30 mA")
+    traces = [("sw", 1, "SW (V)"), ("il", 1e3, "IL (mA)"), ("vout", 1, "VOUT (V)"), ("fb", 1, "FB (V)")]
+    for axis, (name, scale, label) in zip(axes, traces):
+        axis.plot(time, scale * waves[name], linewidth=0.7)
+        axis.set_ylabel(label)
+    axes[-1].set_xlabel("Time (us)")
+    finish(figure, caption, out)
+
+
+def plot_startup(run, out):
+    folder, _ = run_folder(run, "startup")
+    waves = read_waves(folder / "waves.dat", STARTUP)
+    figures = run_figures(folder, ["settle_us", "vout_final_v", "release_us"])
+    caption = run_caption(run, "startup")
+    release = 1e-6 * figures["release_us"]
+    time = 1e6 * (waves["time"] - release)
+    final = figures["vout_final_v"]
+    figure, axes = new_figure(3, "Start-up from EN, 10 mA load")
+    axes[0].plot(time, waves["vout"], linewidth=0.7)
+    axes[0].axhspan(final * (1 - SETTLE_SHARE), final * (1 + SETTLE_SHARE), color="tab:green", alpha=0.2,
+                    label="2% band")
+    axes[0].axvline(figures["settle_us"], color="tab:green", linewidth=0.7, linestyle="--",
+                    label=f"settled, {figures['settle_us']:.1f} us")
+    axes[0].legend(fontsize=6, loc="lower right")
+    axes[0].set_ylabel("VOUT (V)")
+    axes[1].plot(time, 1e3 * waves["il"], linewidth=0.4)
+    axes[1].set_ylabel("IL (mA)")
+    axes[2].plot(time, waves["ss"], linewidth=0.7)
+    axes[2].set_ylabel("SS (V)")
+    axes[2].set_xlabel("Time from EN rising (us)")
+    finish(figure, caption, out)
+
+
+def plot_load_step(run, out):
+    folder, _ = run_folder(run, "load_step")
+    waves = read_waves(folder / "waves.dat", LOAD_STEP)
+    figures = run_figures(folder, ["vout_light_v"])
+    caption = run_caption(run, "load_step")
+    time = 1e6 * waves["time"]
+    figure, axes = new_figure(2, "Load step, 5 to 50 mA and back")
+    axes[0].plot(time, 1e3 * (waves["vout"] - figures["vout_light_v"]), linewidth=0.6)
+    axes[0].set_ylabel("VOUT change (mV)")
+    axes[1].plot(time, 1e3 * waves["iout"], linewidth=0.8)
+    axes[1].set_ylabel("Load (mA)")
+    axes[1].set_xlabel("Time (us)")
+    finish(figure, caption, out)
+
+
+def plot_efficiency(model_paths, spec, out):
+    models = read_models(model_paths)
+    points = signoff_points(spec)
+    caption = (model_caption(models) + f" Points: run {spec}, commit {checkout_commit(spec)}, "
+               "extracted layout (cb_core) and schematic (other blocks).")
+    figure, axes = new_figure(1, "Efficiency against load, 3 corners")
+    axis = axes[0]
+    for corner in CORNERS:
+        curve = models[corner]["efficiency_curve"]
+        axis.plot(curve["iload_ma"], curve["efficiency_pct"], color=COLOURS[corner], linewidth=1,
+                  label=f"{corner}, model")
+        loads, values = zip(*points[corner])
+        axis.plot(loads, values, "o", color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
+    axis.set_xlim(5, 50)
+    axis.set_xlabel("Load (mA)")
+    axis.set_ylabel("Efficiency (%)")
+    axis.legend(fontsize=6, ncol=2, loc="lower right")
+    finish(figure, caption, out)
+
+
+def plot_losses(model_paths, out):
+    models = read_models(model_paths)
+    caption = model_caption(models)
+    figure, axes = new_figure(1, "Losses at 30 mA, 3 corners (model)")
+    axis = axes[0]
+    bottom = np.zeros(len(CORNERS))
+    for name in LOSSES:
+        values = np.array([models[corner]["losses_mw"][name] for corner in CORNERS])
+        axis.bar(CORNERS, values, bottom=bottom, width=0.5, label=LOSS_LABELS[name])
+        bottom += values
+    axis.set_ylabel("Loss (mW)")
+    axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.0, 0.5))
+    finish(figure, caption, out)
+
+
+# ---------------------------------------------------------------- command
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    figures = commands.add_parser("figures", help="print a bench's figures from its waves.dat")
+    figures.add_argument("bench", choices=["steady", "startup", "load_step"])
+    figures.add_argument("--file")
+    figures.add_argument("--rise", type=float, help="load step's rising edge, s")
+    figures.add_argument("--fall", type=float, help="load step's falling edge, s")
+
+    for bench in ["steady", "startup", "load_step"]:
+        plot = commands.add_parser(bench, help=f"{bench}.png from a curve run folder")
+        plot.add_argument("--run", required=True)
+        plot.add_argument("--out", required=True)
+
+    efficiency = commands.add_parser("efficiency", help="efficiency.png from the model and a sign-off run")
+    efficiency.add_argument("--model", action="append", required=True, help="a corner's model.json")
+    efficiency.add_argument("--signoff", required=True, help="a sign-off run's spec folder")
+    efficiency.add_argument("--out", required=True)
+
+    losses = commands.add_parser("losses", help="losses.png from the model")
+    losses.add_argument("--model", action="append", required=True, help="a corner's model.json")
+    losses.add_argument("--out", required=True)
+
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "figures":
+            path = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), "waves.dat")
+            if args.bench == "steady":
+                print_figures(steady_figures(read_waves(path, STEADY)))
+            elif args.bench == "startup":
+                print_figures(startup_figures(read_waves(path, STARTUP)))
+            else:
+                if args.rise is None or args.fall is None:
+                    raise CurveError("a load step needs --rise and --fall")
+                print_figures(load_step_figures(read_waves(path, LOAD_STEP), args.rise, args.fall))
+        elif args.command == "steady":
+            plot_steady(args.run, args.out)
+        elif args.command == "startup":
+            plot_startup(args.run, args.out)
+        elif args.command == "load_step":
+            plot_load_step(args.run, args.out)
+        elif args.command == "efficiency":
+            plot_efficiency(args.model, args.signoff, args.out)
+        else:
+            plot_losses(args.model, args.out)
+    except MeasureError as error:
+        print(f"curves.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
