@@ -38,6 +38,7 @@ COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 
 SETTLE_SHARE = 0.02      # start-up band, share of the final VOUT
 FINAL_SPAN = 10e-6       # VOUT's final value is its mean over this last span, s
+FINAL_DRIFT = 0.25       # largest change of that mean from the span before, share of the band
 LEVEL_SPAN = 5e-6        # a load step's pre-step level is VOUT's mean over this span before it, s
 RECOVERY_BAND = 10e-3    # a load step has recovered once VOUT stays this close to its pre-step level, V
 LEAST_PERIODS = 3
@@ -90,13 +91,20 @@ def startup_figures(waves):
     time, vout = waves["time"], waves["vout"]
     stop = float(time[-1])
     release = release_time(waves)
-    if stop - FINAL_SPAN <= release:
+    if stop - 2 * FINAL_SPAN <= release:
         raise CurveError(f"the run ends {(stop - release) * 1e6:.3g} us after the release, "
-                         f"within the {FINAL_SPAN * 1e6:g} us final span")
+                         f"too soon to show that VOUT has settled")
     final = average(time, vout, stop - FINAL_SPAN, stop)
     if final <= 0:
         raise CurveError(f"VOUT ends at {final:.4g} V")
-    entry = last_entry(time, vout, final, SETTLE_SHARE * final, release, stop)
+    band = SETTLE_SHARE * final
+
+    # A slow rise can sit inside the band of its own last 10 us, so the span before must agree.
+    drift = final - average(time, vout, stop - 2 * FINAL_SPAN, stop - FINAL_SPAN)
+    if abs(drift) > FINAL_DRIFT * band:
+        raise CurveError(f"VOUT still moves {drift * 1e3:.3g} mV in its last {FINAL_SPAN * 1e6:g} us, "
+                         f"so the run ends before it settles")
+    entry = last_entry(time, vout, final, band, release, stop)
     if entry >= stop - FINAL_SPAN:
         raise CurveError(f"VOUT enters its 2% band only at {entry * 1e6:.4g} us, inside the final span")
     after = time >= release
