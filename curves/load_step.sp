@@ -39,7 +39,6 @@ let iout = i(vsenseo)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.dat vout iout
-rusage totcputime
 .endc
 
 .end

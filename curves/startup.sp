@@ -34,7 +34,6 @@ let il = i(vsensel)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.dat vout il ss en
-rusage totcputime
 .endc
 
 .end

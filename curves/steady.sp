@@ -32,7 +32,6 @@ let il = i(vsensel)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.dat vout sw il fb vddp
-rusage totcputime
 .endc
 
 .end

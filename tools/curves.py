@@ -337,6 +337,7 @@ def finish(figure, caption, out):
         axis.yaxis.label.set_size(7)
         axis.xaxis.label.set_size(7)
         axis.grid(True, linewidth=0.3)
+        axis.set_axisbelow(True)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -409,7 +410,7 @@ def plot_efficiency(model_paths, spec, out):
                   label=f"{corner}, model")
         loads, values = zip(*points[corner])
         axis.plot(loads, values, "o", color=COLOURS[corner], markersize=4, label=f"{corner}, transistors")
-    axis.set_xlim(5, 50)
+    axis.set_xlim(3, 52)
     axis.set_xlabel("Load (mA)")
     axis.set_ylabel("Efficiency (%)")
     axis.legend(fontsize=6, ncol=2, loc="lower right")
@@ -426,6 +427,10 @@ def plot_losses(model_paths, out):
         values = np.array([models[corner]["losses_mw"][name] for corner in CORNERS])
         axis.bar(CORNERS, values, bottom=bottom, width=0.5, label=LOSS_LABELS[name])
         bottom += values
+    for place, total in enumerate(bottom):
+        axis.annotate(f"{total:.1f} mW", (place, total), xytext=(0, 2), textcoords="offset points",
+                      ha="center", va="bottom", fontsize=6)
+    axis.set_ylim(0, 1.12 * bottom.max())
     axis.set_ylabel("Loss (mW)")
     axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.0, 0.5))
     finish(figure, caption, out)
