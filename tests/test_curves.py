@@ -248,9 +248,18 @@ class Inputs(Temporary):
             curves.read_models([path, *MODELS[1:]])
 
     def test_signoff_points(self):
-        points = curves.signoff_points(SIGNOFF)
+        points, source = curves.signoff_points(SIGNOFF)
         self.assertEqual(points["typical"], [(5.0, 45.0), (30.0, 80.0), (50.0, 85.0)])
         self.assertEqual(points["fast"], [(5.0, 43.0), (30.0, 79.0), (50.0, 84.0)])
+        self.assertEqual(source, "extracted layout (cb_core) and schematic (cb_softstart, cb_nonoverlap, cb_power)")
+
+    def test_mixed_netlists_fail(self):
+        copy = self.folder / "spec"
+        shutil.copytree(SIGNOFF, copy)
+        cells = copy / "reg" / "fast_iload_0.005" / "cells.spice"
+        cells.write_text(cells.read_text().replace(", extracted by Magic", ""))
+        with self.assertRaises(curves.CurveError):
+            curves.signoff_points(copy)
 
     def test_missing_signoff_folder_fails(self):
         copy = self.folder / "spec"

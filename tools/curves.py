@@ -285,14 +285,16 @@ def read_models(paths):
 
 
 def signoff_points(spec):
-    """{corner: [(iload_ma, efficiency_pct)]} from the loop runs of a sign-off spec folder."""
+    """{corner: [(iload_ma, efficiency_pct)]} from the loop runs of a sign-off spec folder, and
+    the source of the cells, which must be the same in every run."""
     spec = Path(spec)
-    points = {}
+    points, sources = {}, set()
     for corner in CORNERS:
         for bench, iload in [("reg", 0.005), ("eff", 0.03), ("reg", 0.05)]:
             path = spec / bench / f"{corner}_iload_{iload:g}" / "post.log"
             if not path.is_file():
                 raise CurveError(f"no {path}")
+            sources.add(run_source(path.parent))
             found = re.findall(r"^efficiency_pct\s*=\s*(\S+)\s*$", path.read_text(errors="replace"), re.M)
             if len(found) != 1:
                 raise CurveError(f"{path}: {len(found)} efficiency_pct lines, one expected")
@@ -303,7 +305,9 @@ def signoff_points(spec):
             if not math.isfinite(value):
                 raise CurveError(f"{path}: efficiency_pct is {found[0]}")
             points.setdefault(corner, []).append((1e3 * iload, value))
-    return points
+    if len(sources) != 1:
+        raise CurveError(f"{spec}: the loop runs simulated different netlists: {'; '.join(sorted(sources))}")
+    return points, sources.pop()
 
 
 def checkout_commit(folder):
@@ -399,9 +403,8 @@ def plot_load_step(run, out):
 
 def plot_efficiency(model_paths, spec, out):
     models = read_models(model_paths)
-    points = signoff_points(spec)
-    caption = (model_caption(models) + f" Points: run {spec}, commit {checkout_commit(spec)}, "
-               "extracted layout (cb_core) and schematic (other blocks).")
+    points, source = signoff_points(spec)
+    caption = model_caption(models) + f" Points: run {spec}, commit {checkout_commit(spec)}, {source}."
     figure, axes = new_figure(1, "Efficiency against load, 3 corners")
     axis = axes[0]
     for corner in CORNERS:
