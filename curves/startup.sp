@@ -4,8 +4,9 @@
 * ----------------------------------------------------------------------------
 
 * SS reaches REF about 130 us after the release and the hand-over to REF follows, so 250 us
-* leaves a settled final 10 us. A 1 ns step keeps the run near 30 minutes on one thread.
-.param iload=0.01 release=2u window=250u step=1n
+* leaves a settled final 10 us. The largest step is 2 ns, because at 1 ns the run took 49 minutes
+* of CPU time.
+.param iload=0.01 release=2u window=250u step=2n
 .param en_start=0 en_end=1 en_at={release}
 .param sup_start=1 sup_ramp=1n
 .param dip_at=1 dip_edge=1u dip_width=20u dip_level=1.2

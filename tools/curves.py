@@ -394,7 +394,9 @@ def plot_load_step(run, out):
     time = 1e6 * waves["time"]
     figure, axes = new_figure(2, "Load step, 5 to 50 mA and back")
     axes[0].plot(time, 1e3 * (waves["vout"] - figures["vout_light_v"]), linewidth=0.6)
-    axes[0].set_ylabel("VOUT change (mV)")
+    for side in [-1, 1]:
+        axes[0].axhline(side * 1e3 * RECOVERY_BAND, color="grey", linewidth=0.6, linestyle="--")
+    axes[0].set_ylabel("VOUT deviation (mV)")
     axes[1].plot(time, 1e3 * waves["iout"], linewidth=0.8)
     axes[1].set_ylabel("Load (mA)")
     axes[1].set_xlabel("Time (us)")
