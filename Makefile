@@ -49,7 +49,7 @@ picture: layout
 crossings: layout
 	$(SIGNOFF) run crossings/crossings.toml 2>&1 | tee build/crossings.log
 
-# datasheet curves, outside CI: three typical runs on the extracted core (about an hour on one
+# datasheet curves, outside CI: three typical runs on the extracted core (about 75 minutes on one
 # thread), then the plots, with the model's CORNER/model.json files from MODEL_RUN and the
 # transistor points from SIGNOFF_RUN, a sign-off run's spec folder
 # signoff empties a run folder as it starts, so the commit is taken before each run and written after it.
