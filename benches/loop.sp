@@ -1,4 +1,7 @@
 * loop bench: the converter regulating from its steady state
+* ----------------------------------------------------------------------------
+* loop.sp   loop bench, regulating from its preset
+* ----------------------------------------------------------------------------
 
 * 15 us holds at least 20 whole periods down to 1.45 MHz, below the slow corner's 1.6 MHz
 .param iload=0.03 settle=20u span=15u step=1n

@@ -1,4 +1,7 @@
 * shutdown bench: supply current with EN low and VOUT discharged
+* ----------------------------------------------------------------------------
+* shutdown.sp   supply current with EN low
+* ----------------------------------------------------------------------------
 
 .param iload=0.01
 .param en_start=0 en_end=0 en_at=1u

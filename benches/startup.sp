@@ -1,4 +1,7 @@
 * startup bench: inductor current and output in the window after a release
+* ----------------------------------------------------------------------------
+* startup.sp   start-up, restart and supply-dip cases
+* ----------------------------------------------------------------------------
 
 .param iload=0.01
 .param en_start=0 en_end=1 en_at=2u
