@@ -4,9 +4,10 @@
 * ----------------------------------------------------------------------------
 
 * SS reaches REF about 130 us after the release and the hand-over to REF follows, so 250 us
-* leaves a settled final 10 us. The largest step is 2 ns, which takes the run from 49 to about
-* 42 minutes of CPU time against 1 ns and moves the settling time by 0.2 us.
-.param iload=0.01 release=2u window=250u step=2n
+* leaves a settled final 10 us. The largest step is 1 ns, as in the sign-off benches. A 2 ns step
+* ran 15 % faster on the first comparator loads but stopped on its timestep at 50 us with the
+* present ones.
+.param iload=0.01 release=2u window=250u step=1n
 .param en_start=0 en_end=1 en_at={release}
 .param sup_start=1 sup_ramp=1n
 .param dip_at=1 dip_edge=1u dip_width=20u dip_level=1.2

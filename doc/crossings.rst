@@ -2,9 +2,9 @@
 .. crossings.rst   block benches at the crossings of the corners
 .. ----------------------------------------------------------------------------
 
-==========================
+============================
 CINDER-BUCK corner crossings
-==========================
+============================
 
 1 Crossings
 ===========
@@ -78,8 +78,10 @@ crossing.
 =========
 
 The table gives each figure at each crossing, with the limit of the row that holds it in
-signoff/cinder_buck.toml or signoff/cb_core.toml. Figures of the bias bench are the EN case and
-the supply-ramp case.
+signoff/cinder_buck.toml or signoff/cb_core.toml, from the run of commit 2a89b42 described above.
+Figures of the bias bench are the EN case and the supply-ramp case. The comparator's loads have
+changed since (section 3.2), and the comparator, core and eff benches were rerun at every
+crossing on the new loads. Their figures are in section 3.2.
 
 .. list-table::
    :header-rows: 1
@@ -474,3 +476,71 @@ efficiency, 0.16 and 0.31 % DC error, and 93 and 176 uA in the controller. The c
 ::
 
    signoff sim signoff/cinder_buck.toml eff -j 2 --corner slow,fast
+
+The whole loop at 30 mA (eff) was then run at the six crossings on the circuits of commit
+31f0594, which carries the new loads, one run a crossing:
+
+::
+
+   signoff sim crossings/crossings.toml eff --corner CROSSING -j 1
+
+Every figure of the bench met its row, as the table below gives. The bias and non-overlap
+benches were not rerun, because the change lies in the comparator's loads and those blocks
+contain no part of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Crossing
+     - vout_error_pct
+     - efficiency_pct
+     - fsw_mhz
+     - ripple_mv
+     - dead_rise_ns
+     - dead_fall_ns
+   * - slow_hot
+     - 0.14
+     - 79.5
+     - 1.90
+     - 2.84
+     - 4.15
+     - 4.35
+   * - fast_low_supply
+     - 0.14
+     - 83.3
+     - 2.46
+     - 1.97
+     - 3.70
+     - 3.77
+   * - typical_wcs
+     - 0.24
+     - 82.8
+     - 2.17
+     - 2.43
+     - 2.68
+     - 2.71
+   * - typical_bcs
+     - 0.24
+     - 83.6
+     - 2.66
+     - 1.84
+     - 2.69
+     - 2.72
+   * - fast_wcs
+     - 0.32
+     - 80.2
+     - 2.12
+     - 2.62
+     - 3.03
+     - 3.14
+   * - slow_bcs
+     - 0.16
+     - 85.3
+     - 2.71
+     - 1.66
+     - 2.66
+     - 2.55
+
+No overlap was seen at any crossing.
+

@@ -2,9 +2,9 @@
 .. datasheet.rst   CINDER-BUCK datasheet
 .. ----------------------------------------------------------------------------
 
-=====================================================
+=======================================================
 CINDER-BUCK  1.2 V hysteretic step-down converter macro
-=====================================================
+=======================================================
 
 1 Description
 =============
@@ -110,9 +110,30 @@ its drawn layout and the other blocks on the schematic, and M for the model.
 =========================
 
 The curves below were drawn by ``tools/curves.py`` (``make curves``) from the runs that their
-footers name, at the typical corner unless stated.
+footers name, at the typical corner unless stated. The transistor runs have the core extracted
+from its drawn layout and the other blocks on the schematic.
 
-CURVES
+Efficiency against load is the model's at each corner, with the transistors' figures from the
+reg and eff benches of the sign-off run laid over it.
+
+.. image:: efficiency.png
+
+The model's losses at 30 mA are stacked below for each corner.
+
+.. image:: losses.png
+
+A start from EN into an empty output at 10 mA is shown below, with VOUT, the inductor current
+and SS. STARTUP_TEXT
+
+.. image:: startup.png
+
+The steady-state waveforms at 30 mA are shown below: SW, the inductor current, VOUT and FB.
+
+.. image:: steady.png
+
+A load step from 5 to 50 mA and back, with 1 us edges, is shown below. LOADSTEP_TEXT
+
+.. image:: load_step.png
 
 6 Operation
 ===========
@@ -320,7 +341,10 @@ The comparator delay misses its 20 ns limit at two of the three corners: 20.01 n
 24.8 ns fast (17.7 ns slow). Three recorded attempts did not bring it within the limit, and the
 drawn core's wiring adds about 14 ns to the schematic's delay. The row stays open.
 
-LIMITATIONS_MORE
+The comparator's window shrinks at slow process, cold, with the wcs passives, where its latch
+stage has the least headroom (29.8 mV at FB at the slow corner against a 25 mV floor). The
+window with SS at 0.1 V is wider than at 0.6 V at every corner (up to 45.3 mV at fast), so the
+first soft-start pulses run at a lower frequency than the steady state.
 
 Comparator noise is an estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in a transient.

@@ -2,9 +2,9 @@
 .. design_review.rst   review findings and the runs that cover them
 .. ----------------------------------------------------------------------------
 
-=======================
+========================
 CINDER-BUCK review table
-=======================
+========================
 
 1 Findings
 ==========
