@@ -14,7 +14,9 @@ reading of the plan added finding 10. Finding 11 was met in the comparator's own
 finding has its fix in the circuit or in a measurement, and a bench or test that shows it. The
 last column gives the result of that bench in the CI run of commit 435d1bf on 2026-12-23, on the
 core extracted from its drawn layout (typical corner unless stated), except where it names another
-run. A finding whose covering part is not built yet says so.
+run. The comparator's preamplifier loads changed after that run (corner crossings, section 3.2).
+The CI run of commit 3a859b6, on the new loads, met every row of those benches again, and its
+figures are in the README and the datasheet. This column was not rewritten with them. A finding whose covering part is not built yet says so.
 
 .. list-table::
    :header-rows: 1

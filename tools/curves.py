@@ -30,7 +30,7 @@ LOSS_LABELS = {
     "inductor_ac":  "Inductor AC loss",
     "conduction":   "Switch conduction",
     "switch_node":  "Switch node charge",
-    "dead_time":    "Dead-time diode",
+    "dead_time":    "Dead-time conduction",
     "gate_drive":   "Gate drive",
     "controller":   "Controller",
 }

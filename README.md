@@ -55,28 +55,28 @@ the model bench runs itself. The tables are written by `tools/results_table.py`
 (`make table RUN=...`) from the run they name, and are not edited by hand. The design review's own rows and their figures are in `doc/design_review.rst`.
 
 <!-- results: begin -->
-Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 435d1bf on 2026-12-23, with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic.
+Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 3a859b6 on 2026-12-23, with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic.
 
-| Row | Limit | Typical | Slow | Fast | Met |
-|---|---|---|---|---|---|
-| regulation_typical | at most 3 % | 0.226 | not run | not run | yes |
-| regulation | at most 3 % | 0.226 | 0.1601 | 0.3262 | yes |
-| dc_error | at most 3 % | 0.2325 | 0.1623 | 0.342 | yes |
-| dc_error_mismatch | at most 3 % | 1.138 | not run | not run | yes |
-| ripple | at most 40 mV | 2.733 | 3.456 | 1.965 | yes |
-| efficiency | at least 75 % | 82.33 | 82.71 | 81.35 | yes |
-| dead_time_rise | at least 1 and at most 10 ns | 2.683 | 2.656 | 3.034 | yes |
-| dead_time_fall | at least 1 and at most 10 ns | 2.703 | 2.53 | 3.156 | yes |
-| inrush_peak | at most 300 mA | 173 | 187.1 | 181.3 | yes |
-| startup_time | at most 400 us | no figure | no figure | no figure | no |
-| shutdown_current | at most 5 uA | not run | not run | 0.6549 | yes |
-| quiescent_current | at most 200 uA | 122.1 | not run | not run | yes |
-| model_fsw_agreement | at most 20 % | no figure | no figure | no figure | no |
-| switching_regularity | at most 20 % | 0.06121 | 0.06384 | 0.02238 | yes |
-| bias_startup | at most 10 us | 1.36 | 0.7513 | 1.713 | yes |
-| fsw_range | at least 1.5 and at most 3 MHz | 2.043 | 1.736 | 2.817 | stretch, yes |
-| fsw_range_30ma | at least 1.5 and at most 3 MHz | 2.054 | 1.739 | 2.803 | stretch, yes |
-| efficiency_typical | at least 80 % | 82.33 | not run | not run | stretch, yes |
+| Row | Limit | Typical | Slow | Fast | Source | Met |
+|---|---|---|---|---|---|---|
+| regulation_typical | at most 3 % | 0.2401 | not run | not run | transistors, extracted core | yes |
+| regulation | at most 3 % | 0.2401 | 0.158 | 0.3134 | transistors, extracted core | yes |
+| dc_error | at most 3 % | 0.2467 | 0.1619 | 0.325 | transistors, extracted core | yes |
+| dc_error_mismatch | at most 3 % | 0.6558 | not run | not run | transistors, extracted core | yes |
+| ripple | at most 40 mV | 2.15 | 2.344 | 2.181 | transistors, extracted core | yes |
+| efficiency | at least 75 % | 83.23 | 84.59 | 81.07 | transistors, extracted core | yes |
+| dead_time_rise | at least 1 and at most 10 ns | 2.685 | 2.657 | 3.032 | transistors, extracted core | yes |
+| dead_time_fall | at least 1 and at most 10 ns | 2.713 | 2.535 | 3.153 | transistors, extracted core | yes |
+| inrush_peak | at most 300 mA | 149.5 | 148.8 | 242 | transistors, extracted core | yes |
+| startup_time | at most 400 us | 156.6 | 213.8 | 102.2 | model | yes |
+| shutdown_current | at most 5 uA | not run | not run | 0.6567 | transistors, extracted core | yes |
+| quiescent_current | at most 200 uA | 121.8 | not run | not run | transistors, extracted core | yes |
+| model_fsw_agreement | at most 20 % | 2.212 | 2.476 | 2.171 | model | yes |
+| switching_regularity | at most 20 % | 0.05091 | 0.1438 | 0.0175 | transistors, extracted core | yes |
+| bias_startup | at most 10 us | 1.36 | 0.7505 | 1.713 | transistors, extracted core | yes |
+| fsw_range | at least 1.5 and at most 3 MHz | 2.4 | 2.209 | 2.59 | transistors, extracted core | stretch, yes |
+| fsw_range_30ma | at least 1.5 and at most 3 MHz | 2.394 | 2.213 | 2.576 | transistors, extracted core | stretch, yes |
+| efficiency_typical | at least 80 % | 83.23 | not run | not run | transistors, extracted core | stretch, yes |
 <!-- results: end -->
 
 The drawn core alone (`signoff/cb_core.toml`) passes the kit's DRC and LVS, and holds the core
@@ -84,12 +84,12 @@ bench's two rows: the midpoint of its trip points at VOUT within 1.2 V +- 1.5 % 
 between them 50 to 100 mV.
 
 <!-- core: begin -->
-Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 435d1bf on 2026-12-23, on the core extracted from its drawn layout.
+Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 3a859b6 on 2026-12-23, on the core extracted from its drawn layout.
 
-| Row | Limit | Typical | Slow | Fast | Met |
-|---|---|---|---|---|---|
-| core_midpoint | at least 1.182 and at most 1.218 V | 1.2 | 1.2 | 1.2 | yes |
-| core_window | at least 50 and at most 100 mV | 79.19 | 77.12 | 62.38 | yes |
+| Row | Limit | Typical | Slow | Fast | Source | Met |
+|---|---|---|---|---|---|---|
+| core_midpoint | at least 1.182 and at most 1.218 V | 1.2 | 1.2 | 1.2 | extracted | yes |
+| core_window | at least 50 and at most 100 mV | 64.39 | 55.37 | 73.6 | extracted | yes |
 <!-- core: end -->
 
 Each block's shortest bench was also run at the crossings of the corners (slow process hot, fast
