@@ -38,6 +38,13 @@ VDRIVE  vddp  vddp_drive  0
 XDRIVER  vddp_drive  0  en  biasok  cmp  gp  gn  cb_nonoverlap
 XSWITCH  vddp        0  sw  gp      gn   cb_power
 
+* wire loads between the blocks
+XWIREGP      gp      0  cparasitic  c=150f
+XWIREGN      gn      0  cparasitic  c=120f
+XWIRESW      sw      0  cparasitic  c=200f
+XWIRECMP     cmp     0  cparasitic  c=30f
+XWIREBIASOK  biasok  0  cparasitic  c=40f
+
 .ic v(vout)=1.2
 .tran 1n 8u
 
