@@ -20,6 +20,7 @@ import curves  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 MODELS = [CASES / f"curves_model_{corner}.json" for corner in ["typical", "slow", "fast"]]
 SIGNOFF = CASES / "curves_signoff"
+SOURCE = "extracted layout (cb_core) and schematic (cb_softstart, cb_nonoverlap, cb_power)"
 RELEASE = 2e-6
 
 
@@ -223,6 +224,11 @@ class Inputs(Temporary):
         with self.assertRaises(curves.CurveError):
             curves.read_models(MODELS[:2])
 
+    def test_model_without_commit_fails(self):
+        for commit in ["not a git checkout", "", 1234567, "ABC1234", "abc12"]:
+            with self.assertRaises(curves.CurveError):
+                curves.read_models(self.model_with(lambda model: model.update(commit=commit)))
+
     def test_second_model_of_corner_fails(self):
         with self.assertRaises(curves.CurveError):
             curves.read_models([*MODELS, MODELS[1]])
@@ -251,7 +257,7 @@ class Inputs(Temporary):
         points, source = curves.signoff_points(SIGNOFF)
         self.assertEqual(points["typical"], [(5.0, 45.0), (30.0, 80.0), (50.0, 85.0)])
         self.assertEqual(points["fast"], [(5.0, 43.0), (30.0, 79.0), (50.0, 84.0)])
-        self.assertEqual(source, "extracted layout (cb_core) and schematic (cb_softstart, cb_nonoverlap, cb_power)")
+        self.assertEqual(source, SOURCE)
 
     def test_mixed_netlists_fail(self):
         copy = self.folder / "spec"
@@ -310,14 +316,6 @@ class Plots(Temporary):
         curves.plot_losses(MODELS, self.folder / "losses.png")
         self.assert_small_png(self.folder / "losses.png")
 
-    def test_caption_names_run(self):
-        run = self.folder / "steady"
-        make_run(run, "steady", steady_waves(), commit="1a2b3c4")
-        caption = curves.run_caption(run, "steady")
-        for words in [str(run), "commit 1a2b3c4", "typical corner", "extracted layout (cb_core)",
-                      "schematic (cb_softstart, cb_nonoverlap, cb_power)"]:
-            self.assertIn(words, caption)
-
     def test_missing_commit_fails(self):
         run = self.folder / "steady"
         make_run(run, "steady", steady_waves(), commit=None)
@@ -356,6 +354,87 @@ class Plots(Temporary):
         write_waves(path, waves)
         with redirect_stderr(io.StringIO()):
             self.assertEqual(curves.main(["figures", "startup", "--file", str(path)]), 1)
+
+
+# ---------------------------------------------------------------- footers
+
+class Footers(Temporary):
+    def assert_no_folder(self, caption, *folders):
+        for folder in folders:
+            self.assertNotIn(str(folder), caption)
+            self.assertNotIn(Path(folder).name + "/", caption)
+        curves.check_caption(caption)
+
+    def test_curve_run(self):
+        run = self.folder / "steady"
+        make_run(run, "steady", steady_waves(), commit="1a2b3c4")
+        caption = curves.run_caption(run, "steady")
+        self.assertEqual(caption, f"Commit 1a2b3c4, curves/curves.toml, bench steady, typical corner, {SOURCE}.")
+        self.assert_no_folder(caption, run, self.folder)
+
+    def test_model(self):
+        caption = curves.model_caption(curves.read_models(MODELS))
+        self.assertEqual(caption, "Model, commit abc1234, signoff/cinder_buck.toml, corners typical, slow, fast.")
+        self.assert_no_folder(caption, CASES)
+
+    def test_efficiency_names_both_runs(self):
+        # the lines come from models of abc1234, the points from a sign-off run of def5678
+        caption = curves.efficiency_caption(curves.read_models(MODELS), SIGNOFF)
+        self.assertIn("Lines: model, commit abc1234, signoff/cinder_buck.toml, corners typical, slow, fast.",
+                      caption)
+        self.assertIn("Points: transistors, commit def5678, signoff/cinder_buck.toml, corners typical, slow, "
+                      f"fast, {SOURCE}.", caption)
+        self.assert_no_folder(caption, SIGNOFF, CASES)
+
+    def test_models_of_two_commits(self):
+        models = curves.read_models(MODELS)
+        for first, second in [("abc1234", "def5678"), ("def5678", "abc1234")]:
+            models["typical"]["commit"], models["fast"]["commit"] = first, second
+            self.assertIn("commits abc1234, def5678,", curves.model_caption(models))
+
+    def test_footer_with_path_fails(self):
+        for caption in [
+                "Model run /work/ci3/build/signoff/cinder_buck/spec/model, commit 3a859b6, corners typical.",
+                "Run build/curves/steady, commit 3a859b6, typical corner.",
+                "Commit 3a859b6, ~/runs, typical corner.",
+                "Commit 3a859b6, C:\\runs\\steady, typical corner.",
+                "Commit 3a859b6, /work/wt/curves/curves.toml, typical corner.",
+                "Commit 3a859b6, ../curves/curves.toml, typical corner.",
+                "Model, signoff/cinder_buck.toml, corners typical, slow, fast.",
+                "Model, commit not a git checkout, signoff/cinder_buck.toml."]:
+            with self.assertRaises(curves.CurveError, msg=caption):
+                curves.check_caption(caption)
+        curves.check_caption("Commit 3a859b6, curves/curves.toml, bench steady, typical corner.")
+
+    def test_plot_with_path_footer_writes_nothing(self):
+        figure, _ = curves.new_figure(1, "title")
+        out = self.folder / "plot.png"
+        with self.assertRaises(curves.CurveError):
+            curves.finish(figure, f"Run {self.folder}, commit abc1234.", out)
+        self.assertFalse(out.exists())
+
+    def test_configuration_must_be_the_projects(self):
+        run = self.folder / "steady"
+        make_run(run, "steady", steady_waves())
+        for config in [str(ROOT / "curves" / "curves.toml"), "../curves/curves.toml", "curves/none.toml",
+                       "curves", "tests/cases/curves_garbled.toml", "signoff/cinder_buck.toml"]:
+            with self.assertRaises(curves.CurveError, msg=config):
+                curves.plot_steady(run, self.folder / "steady.png", config)
+        self.assertFalse((self.folder / "steady.png").exists())
+        with self.assertRaises(curves.CurveError):
+            curves.plot_losses(MODELS, self.folder / "losses.png", "curves/curves.toml")
+
+    def test_signoff_commit_disagreeing_or_missing_fails(self):
+        copy = self.folder / "spec"
+        shutil.copytree(SIGNOFF, copy)
+        record = copy / "model" / "slow" / "model.json"
+        record.write_text(record.read_text().replace("def5678", "fed8765"))
+        with self.assertRaises(curves.CurveError):
+            curves.plot_efficiency(MODELS, copy, self.folder / "efficiency.png")
+        shutil.rmtree(copy / "model" / "slow")
+        with self.assertRaises(curves.CurveError):
+            curves.plot_efficiency(MODELS, copy, self.folder / "efficiency.png")
+        self.assertFalse((self.folder / "efficiency.png").exists())
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -35,6 +35,10 @@ LOSS_LABELS = {
     "controller":   "Controller",
 }
 COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
+
+CURVE_CONFIG = "curves/curves.toml"
+SIGNOFF_CONFIG = "signoff/cinder_buck.toml"
+COMMIT = re.compile(r"[0-9a-f]{7,40}")
 
 SETTLE_SHARE = 0.02      # start-up band, share of the final VOUT
 FINAL_SPAN = 10e-6       # VOUT's final value is its mean over this last span, s
@@ -187,7 +191,7 @@ def run_commit(run):
     if not path.is_file():
         raise CurveError(f"no {path}")
     commit = path.read_text().strip()
-    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+    if not COMMIT.fullmatch(commit):
         raise CurveError(f"{path}: not a commit: {commit[:40]!r}")
     return commit
 
@@ -228,9 +232,30 @@ def run_figures(folder, names):
     return figures
 
 
-def run_caption(run, bench):
+def configuration(name, benches):
+    """A configuration named as the project names it, which must declare the benches shown."""
+    path = Path(name)
+    if path.is_absolute() or ".." in path.parts or path.suffix != ".toml":
+        raise CurveError(f"{name}: a configuration is named by its .toml file inside the project")
+    try:
+        settings = tomllib.loads((ROOT / path).read_text())
+    except OSError:
+        raise CurveError(f"no configuration {name}") from None
+    except (UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CurveError(f"{name}: not TOML ({error})") from None
+    listed = settings.get("bench", [])
+    if not isinstance(listed, list):
+        raise CurveError(f"{name}: its benches are not a list of tables")
+    declared = {bench.get("name") for bench in listed if isinstance(bench, dict)}
+    if missing := [bench for bench in benches if bench not in declared]:
+        raise CurveError(f"{name} has no bench {', '.join(missing)}")
+    return path.as_posix()
+
+
+def run_caption(run, bench, config=CURVE_CONFIG):
     folder, corner = run_folder(run, bench)
-    return f"Run {run}, commit {run_commit(run)}, {corner} corner, {run_source(folder)}."
+    config = configuration(config, [bench])
+    return f"Commit {run_commit(run)}, {config}, bench {bench}, {corner} corner, {run_source(folder)}."
 
 
 def read_model(path):
@@ -247,6 +272,8 @@ def read_model(path):
             raise CurveError(f"{path}: no key {key}")
     if model["corner"] not in CORNERS:
         raise CurveError(f"{path}: unknown corner {model['corner']!r}")
+    if not isinstance(model["commit"], str) or not COMMIT.fullmatch(model["commit"]):
+        raise CurveError(f"{path}: not a commit: {str(model['commit'])[:40]!r}")
     losses = model["losses_mw"]
     for name in LOSSES:
         if name not in losses:
@@ -261,7 +288,6 @@ def read_model(path):
         raise CurveError(f"{path}: iload_ma and efficiency_pct must be lists of one length, two or more")
     if np.any(np.diff(curve["iload_ma"]) <= 0):
         raise CurveError(f"{path}: iload_ma does not rise")
-    model["folder"] = path.parent
     return model
 
 
@@ -310,19 +336,43 @@ def signoff_points(spec):
     return points, sources.pop()
 
 
-def checkout_commit(folder):
-    """The commit checked out where a sign-off run was made. The clone must not have moved since."""
-    result = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True)
-    if result.returncode != 0:
-        raise CurveError(f"{folder}: not inside a git checkout, so its commit is unknown")
-    return result.stdout.strip()
+def signoff_commit(spec):
+    """The commit of a sign-off run, as its model bench recorded it at every corner."""
+    commits = {read_model(Path(spec) / "model" / corner / "model.json")["commit"] for corner in CORNERS}
+    if len(commits) != 1:
+        raise CurveError(f"the sign-off run's model records commits {', '.join(sorted(commits))}, one expected")
+    return commits.pop()
 
 
-def model_caption(models):
-    folder = os.path.commonpath([str(model["folder"]) for model in models.values()])
-    commits = ", ".join(sorted({str(model["commit"]) for model in models.values()}))
-    return f"Model run {folder}, commit {commits}, corners {', '.join(CORNERS)}, source model."
+def commits_text(commits):
+    commits = sorted(set(commits))
+    return f"commit{'s' if len(commits) > 1 else ''} {', '.join(commits)}"
+
+
+def model_caption(models, config=SIGNOFF_CONFIG):
+    config = configuration(config, ["model"])
+    commits = commits_text(model["commit"] for model in models.values())
+    return f"Model, {commits}, {config}, corners {', '.join(CORNERS)}."
+
+
+def efficiency_caption(models, spec, config=SIGNOFF_CONFIG):
+    _, source = signoff_points(spec)
+    config = configuration(config, ["model", "reg", "eff"])
+    corners = ", ".join(CORNERS)
+    commits = commits_text(model["commit"] for model in models.values())
+    return (f"Lines: model, {commits}, {config}, corners {corners}. "
+            f"Points: transistors, commit {signoff_commit(spec)}, {config}, corners {corners}, {source}.")
+
+
+def check_caption(caption):
+    """A footer names its run by commit and configuration, and never by a folder."""
+    if not re.search(r"\b[Cc]ommits? [0-9a-f]{7,40}\b", caption):
+        raise CurveError(f"the footer names no commit: {caption[:80]!r}")
+    for word in re.findall(r"\S*[/\\~]\S*", caption):
+        word = word.rstrip(".,;:)")
+        if not (word.endswith(".toml") and not word.startswith(("/", "~")) and ".." not in word
+                and "\\" not in word):
+            raise CurveError(f"the footer names a path: {word}")
 
 
 # ---------------------------------------------------------------- plots
@@ -334,6 +384,11 @@ def new_figure(rows, title):
 
 
 def finish(figure, caption, out):
+    try:
+        check_caption(caption)
+    except CurveError:
+        plt.close(figure)
+        raise
     figure.text(0.01, 0.01, caption, fontsize=5.5, ha="left", va="bottom", wrap=True)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     for axis in figure.axes:
@@ -347,11 +402,11 @@ def finish(figure, caption, out):
     plt.close(figure)
 
 
-def plot_steady(run, out):
+def plot_steady(run, out, config=CURVE_CONFIG):
     folder, _ = run_folder(run, "steady")
     waves = read_waves(folder / "waves.dat", STEADY)
     run_figures(folder, ["fsw_mhz"])
-    caption = run_caption(run, "steady")
+    caption = run_caption(run, "steady", config)
     time = 1e6 * waves["time"]
     figure, axes = new_figure(4, "Switching waveforms at 30 mA")
     traces = [("sw", 1, "SW (V)"), ("il", 1e3, "IL (mA)"), ("vout", 1, "VOUT (V)"), ("fb", 1, "FB (V)")]
@@ -362,11 +417,11 @@ def plot_steady(run, out):
     finish(figure, caption, out)
 
 
-def plot_startup(run, out):
+def plot_startup(run, out, config=CURVE_CONFIG):
     folder, _ = run_folder(run, "startup")
     waves = read_waves(folder / "waves.dat", STARTUP)
     figures = run_figures(folder, ["settle_us", "vout_final_v", "release_us"])
-    caption = run_caption(run, "startup")
+    caption = run_caption(run, "startup", config)
     release = 1e-6 * figures["release_us"]
     time = 1e6 * (waves["time"] - release)
     final = figures["vout_final_v"]
@@ -386,11 +441,11 @@ def plot_startup(run, out):
     finish(figure, caption, out)
 
 
-def plot_load_step(run, out):
+def plot_load_step(run, out, config=CURVE_CONFIG):
     folder, _ = run_folder(run, "load_step")
     waves = read_waves(folder / "waves.dat", LOAD_STEP)
     figures = run_figures(folder, ["vout_light_v"])
-    caption = run_caption(run, "load_step")
+    caption = run_caption(run, "load_step", config)
     time = 1e6 * waves["time"]
     figure, axes = new_figure(2, "Load step, 5 to 50 mA and back")
     axes[0].plot(time, 1e3 * (waves["vout"] - figures["vout_light_v"]), linewidth=0.6)
@@ -403,10 +458,10 @@ def plot_load_step(run, out):
     finish(figure, caption, out)
 
 
-def plot_efficiency(model_paths, spec, out):
+def plot_efficiency(model_paths, spec, out, config=SIGNOFF_CONFIG):
     models = read_models(model_paths)
-    points, source = signoff_points(spec)
-    caption = model_caption(models) + f" Points: run {spec}, commit {checkout_commit(spec)}, {source}."
+    points, _ = signoff_points(spec)
+    caption = efficiency_caption(models, spec, config)
     figure, axes = new_figure(1, "Efficiency against load, 3 corners")
     axis = axes[0]
     for corner in CORNERS:
@@ -422,9 +477,9 @@ def plot_efficiency(model_paths, spec, out):
     finish(figure, caption, out)
 
 
-def plot_losses(model_paths, out):
+def plot_losses(model_paths, out, config=SIGNOFF_CONFIG):
     models = read_models(model_paths)
-    caption = model_caption(models)
+    caption = model_caption(models, config)
     figure, axes = new_figure(1, "Losses at 30 mA, 3 corners (model)")
     axis = axes[0]
     bottom = np.zeros(len(CORNERS))
@@ -462,15 +517,18 @@ def main(argv=None):
         plot = commands.add_parser(bench, help=f"{bench}.png from a curve run folder")
         plot.add_argument("--run", required=True)
         plot.add_argument("--out", required=True)
+        plot.add_argument("--config", default=CURVE_CONFIG, help="configuration of the run, for the footer")
 
     efficiency = commands.add_parser("efficiency", help="efficiency.png from the model and a sign-off run")
     efficiency.add_argument("--model", action="append", required=True, help="a corner's model.json")
     efficiency.add_argument("--signoff", required=True, help="a sign-off run's spec folder")
     efficiency.add_argument("--out", required=True)
+    efficiency.add_argument("--config", default=SIGNOFF_CONFIG, help="configuration of the sign-off run")
 
     losses = commands.add_parser("losses", help="losses.png from the model")
     losses.add_argument("--model", action="append", required=True, help="a corner's model.json")
     losses.add_argument("--out", required=True)
+    losses.add_argument("--config", default=SIGNOFF_CONFIG, help="configuration of the model's run")
 
     args = parser.parse_args(argv)
     try:
@@ -485,15 +543,15 @@ def main(argv=None):
                     raise CurveError("a load step needs --rise and --fall")
                 print_figures(load_step_figures(read_waves(path, LOAD_STEP), args.rise, args.fall))
         elif args.command == "steady":
-            plot_steady(args.run, args.out)
+            plot_steady(args.run, args.out, args.config)
         elif args.command == "startup":
-            plot_startup(args.run, args.out)
+            plot_startup(args.run, args.out, args.config)
         elif args.command == "load_step":
-            plot_load_step(args.run, args.out)
+            plot_load_step(args.run, args.out, args.config)
         elif args.command == "efficiency":
-            plot_efficiency(args.model, args.signoff, args.out)
+            plot_efficiency(args.model, args.signoff, args.out, args.config)
         else:
-            plot_losses(args.model, args.out)
+            plot_losses(args.model, args.out, args.config)
     except MeasureError as error:
         print(f"curves.py: {error}", file=sys.stderr)
         return 1
