@@ -18,90 +18,105 @@ import model_agreement  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 
-# electrical characteristics: (parameter, conditions, unit, source, where the figure lives)
-# A row's figure is ("row", NAME) for a values.csv row, ("loop", BENCH, LOAD, FIGURE) for a loop
-# run's post.log, or ("model", FIGURE) for the model's record.
+# rounding of each kind of figure: (digits, counted after the point or as significant)
+ROUNDING = {
+    "figure":     (3, "significant"),   # frequency, time, current, ripple, block parameter
+    "level":      (3, "decimals"),      # DC voltage, to 1 mV
+    "efficiency": (1, "decimals"),      # to 0.1 point
+    "error":      (2, "decimals"),      # DC error, spread or offset, to 0.01 point
+}
+
+# electrical characteristics: (parameter, conditions, unit, kind, source, where the figure lives)
+# A row's figure is ("row", NAME) for a values.csv row, ("core", NAME) for a row of the core's
+# values.csv, or ("loop", BENCH, LOAD, FIGURE) for a loop run's post.log.
 ELECTRICAL = (
-    ("Output voltage", "5 mA", "V", "X", ("loop", "reg", 0.005, "vout_mean_v")),
-    ("Output voltage", "30 mA", "V", "X", ("loop", "eff", 0.03, "vout_mean_v")),
-    ("Output voltage", "50 mA", "V", "X", ("loop", "reg", 0.05, "vout_mean_v")),
-    ("DC error", "5 and 50 mA", "%", "X", ("row", "dc_error")),
-    ("DC error, 10 mismatch samples", "5 and 50 mA, typical", "%", "X", ("row", "dc_error_mismatch")),
-    ("Output ripple", "50 mA", "mV", "X", ("row", "ripple")),
-    ("Switching frequency", "5 and 50 mA", "MHz", "X", ("row", "fsw_range")),
-    ("Period spread", "5 and 50 mA", "%", "X", ("row", "switching_regularity")),
-    ("Efficiency", "5 mA", "%", "X", ("loop", "reg", 0.005, "efficiency_pct")),
-    ("Efficiency", "30 mA", "%", "X", ("row", "efficiency")),
-    ("Efficiency", "50 mA", "%", "X", ("loop", "reg", 0.05, "efficiency_pct")),
-    ("Controller current", "30 mA, typical", "uA", "X", ("row", "quiescent_current")),
-    ("Controller current", "30 mA", "uA", "X", ("loop", "eff", 0.03, "iq_controller_ua")),
-    ("Shutdown current", "EN low, fast", "uA", "X", ("row", "shutdown_current")),
-    ("Dead time, rising SW", "30 mA", "ns", "X", ("row", "dead_time_rise")),
-    ("Dead time, falling SW", "30 mA", "ns", "X", ("row", "dead_time_fall")),
-    ("Highest SW voltage", "30 mA", "V", "X", ("row", "switch_node_stress")),
-    ("Bias start-up", "EN, and a supply ramp", "us", "X", ("row", "bias_startup")),
-    ("Peak inductor current, start", "10 mA, 60 us after EN", "mA", "X", ("row", "inrush_peak")),
-    ("Start-up time to 2 %", "10 mA", "us", "M", ("row", "startup_time")),
-    ("Droop at a pre-charged start", "from 1.2 and 0.6 V", "mV", "X", ("row", "restart_precharged_droop")),
-    ("Peak current, supply dip", "1.2 V for 20 us, 50 mA", "mA", "X", ("row", "supply_dip")),
-    ("Comparator window at FB", "", "mV", "X", ("row", "comparator_window")),
-    ("Comparator delay", "0.05 and 1 V/us", "ns", "X", ("row", "comparator_delay")),
-    ("Core trip midpoint at VOUT", "core alone", "V", "X", ("core", "core_midpoint")),
-    ("Core window at VOUT", "core alone", "mV", "X", ("core", "core_window")),
+    ("Output voltage", "5 mA", "V", "level", "X", ("loop", "reg", 0.005, "vout_mean_v")),
+    ("Output voltage", "30 mA", "V", "level", "X", ("loop", "eff", 0.03, "vout_mean_v")),
+    ("Output voltage", "50 mA", "V", "level", "X", ("loop", "reg", 0.05, "vout_mean_v")),
+    ("DC error", "5 and 50 mA", "%", "error", "X", ("row", "dc_error")),
+    ("DC error, 10 mismatch samples", "5 and 50 mA, typical", "%", "error", "X", ("row", "dc_error_mismatch")),
+    ("Output ripple", "50 mA", "mV", "figure", "X", ("row", "ripple")),
+    ("Switching frequency", "5 and 50 mA", "MHz", "figure", "X", ("row", "fsw_range")),
+    ("Period spread", "5 and 50 mA", "%", "error", "X", ("row", "switching_regularity")),
+    ("Efficiency", "5 mA", "%", "efficiency", "X", ("loop", "reg", 0.005, "efficiency_pct")),
+    ("Efficiency", "30 mA", "%", "efficiency", "X", ("row", "efficiency")),
+    ("Efficiency", "50 mA", "%", "efficiency", "X", ("loop", "reg", 0.05, "efficiency_pct")),
+    ("Controller current", "30 mA, typical", "uA", "figure", "X", ("row", "quiescent_current")),
+    ("Controller current", "30 mA", "uA", "figure", "X", ("loop", "eff", 0.03, "iq_controller_ua")),
+    ("Shutdown current", "EN low, fast", "uA", "figure", "X", ("row", "shutdown_current")),
+    ("Dead time, rising SW", "30 mA", "ns", "figure", "X", ("row", "dead_time_rise")),
+    ("Dead time, falling SW", "30 mA", "ns", "figure", "X", ("row", "dead_time_fall")),
+    ("Highest SW voltage", "30 mA", "V", "figure", "X", ("row", "switch_node_stress")),
+    ("Bias start-up", "EN, and a supply ramp", "us", "figure", "X", ("row", "bias_startup")),
+    ("Peak inductor current, start", "10 mA, 60 us after EN", "mA", "figure", "X", ("row", "inrush_peak")),
+    ("Start-up time to 2 %", "10 mA", "us", "figure", "M", ("row", "startup_time")),
+    ("Droop at a pre-charged start", "from 1.2 and 0.6 V", "mV", "figure", "X", ("row", "restart_precharged_droop")),
+    ("Peak current, supply dip", "1.2 V for 20 us, 50 mA", "mA", "figure", "X", ("row", "supply_dip")),
+    ("Comparator window at FB", "", "mV", "figure", "X", ("row", "comparator_window")),
+    ("Comparator delay", "0.05 and 1 V/us", "ns", "figure", "X", ("row", "comparator_delay")),
+    ("Core trip midpoint at VOUT", "core alone", "V", "level", "X", ("core", "core_midpoint")),
+    ("Core window at VOUT", "core alone", "mV", "figure", "X", ("core", "core_window")),
 )
 
-# the model's figures at each corner: (label, unit, figure, scale)
+# the model's figures at each corner: (label, unit, figure, kind)
 MODEL = (
-    ("Switching frequency, 30 mA", "MHz", "model_fsw_mhz", 1),
-    ("Transistor loop, 30 mA", "MHz", "loop_fsw_mhz", 1),
-    ("Frequency error", "%", "fsw_error_pct", 1),
-    ("First-order frequency", "MHz", "model_fsw_first_order_mhz", 1),
-    ("Ramp reach at FB", "mV", "model_ramp_reach_mv", 1),
-    ("Inductor ripple, 30 mA", "mA", "model_inductor_ripple_ma", 1),
-    ("Output ripple, 50 mA", "mV", "model_ripple_50ma_mv", 1),
-    ("Efficiency, 5 mA", "%", "model_efficiency_5ma_pct", 1),
-    ("Efficiency, 30 mA", "%", "model_efficiency_30ma_pct", 1),
-    ("Efficiency, 50 mA", "%", "model_efficiency_50ma_pct", 1),
-    ("Start-up time to 2 %, 10 mA", "us", "settle_us", 1),
-    ("Comparator noise at FB (estimate)", "uV rms", "model_noise_fb_estimate_uv", 1),
+    ("Switching frequency, 30 mA", "MHz", "model_fsw_mhz", "figure"),
+    ("Transistor loop, 30 mA", "MHz", "loop_fsw_mhz", "figure"),
+    ("Frequency error", "%", "fsw_error_pct", "error"),
+    ("First-order frequency", "MHz", "model_fsw_first_order_mhz", "figure"),
+    ("Ramp reach at FB", "mV", "model_ramp_reach_mv", "figure"),
+    ("Inductor ripple, 30 mA", "mA", "model_inductor_ripple_ma", "figure"),
+    ("Output ripple, 50 mA", "mV", "model_ripple_50ma_mv", "figure"),
+    ("Efficiency, 5 mA", "%", "model_efficiency_5ma_pct", "efficiency"),
+    ("Efficiency, 30 mA", "%", "model_efficiency_30ma_pct", "efficiency"),
+    ("Efficiency, 50 mA", "%", "model_efficiency_50ma_pct", "efficiency"),
+    ("Start-up time to 2 %, 10 mA", "us", "settle_us", "figure"),
+    ("Comparator noise at FB (estimate)", "uV rms", "model_noise_fb_estimate_uv", "figure"),
 )
 BUDGET = (
-    ("Divider ratio", "model_dc_divider_pct"),
-    ("Comparator centre (offset and window centring)", "model_dc_centre_pct"),
-    ("Delay overshoot", "model_dc_overshoot_pct"),
-    ("Ramp shape through the high-pass, output ripple", "model_dc_ramp_shape_pct"),
-    ("Systematic in all", "model_dc_total_pct"),
+    ("Divider ratio", "%", "model_dc_divider_pct", "error"),
+    ("Comparator centre (offset and window centring)", "%", "model_dc_centre_pct", "error"),
+    ("Delay overshoot", "%", "model_dc_overshoot_pct", "error"),
+    ("Ramp shape through the high-pass, output ripple", "%", "model_dc_ramp_shape_pct", "error"),
+    ("Systematic in all", "%", "model_dc_total_pct", "error"),
 )
 LOSSES = (
-    ("Inductor DCR", "model_loss_inductor_dcr_mw"),
-    ("Inductor AC loss", "model_loss_inductor_ac_mw"),
-    ("Switch conduction", "model_loss_conduction_mw"),
-    ("Switch node charge (fCV^2) and overlap", "model_loss_switch_node_mw"),
-    ("Dead-time conduction", "model_loss_dead_time_mw"),
-    ("Gate drive", "model_loss_gate_drive_mw"),
-    ("Controller", "model_loss_controller_mw"),
-    ("Output capacitor ESR", "model_loss_output_esr_mw"),
+    ("Inductor DCR", "mW", "model_loss_inductor_dcr_mw", "figure"),
+    ("Inductor AC loss", "mW", "model_loss_inductor_ac_mw", "figure"),
+    ("Switch conduction", "mW", "model_loss_conduction_mw", "figure"),
+    ("Switch node charge (fCV^2) and overlap", "mW", "model_loss_switch_node_mw", "figure"),
+    ("Dead-time conduction", "mW", "model_loss_dead_time_mw", "figure"),
+    ("Gate drive", "mW", "model_loss_gate_drive_mw", "figure"),
+    ("Controller", "mW", "model_loss_controller_mw", "figure"),
+    ("Output capacitor ESR", "mW", "model_loss_output_esr_mw", "figure"),
 )
 PARAMETERS = (
-    ("Divider ratio", "", "block_divider_ratio"),
-    ("Rr", "kohm", "block_rr_kohm"),
-    ("Cr", "pF", "block_cr_pf"),
-    ("Cc", "pF", "block_cc_pf"),
-    ("Divider resistance at FB", "kohm", "block_rth_kohm"),
-    ("Ramp lag at FB", "ns", "block_ramp_delay_ns"),
-    ("Comparator window at FB", "mV", "block_window_mv"),
-    ("Comparator centre", "mV", "block_centre_mv"),
-    ("Hand-over shift, SS at REF", "mV", "block_handover_mv"),
-    ("Comparator delay, FB rising", "ns", "block_delay_off_ns"),
-    ("Comparator delay, FB falling", "ns", "block_delay_on_ns"),
-    ("Driver delay, SW falling", "ns", "block_delay_driver_off_ns"),
-    ("Driver delay, SW rising", "ns", "block_delay_driver_on_ns"),
-    ("MP on-resistance", "ohm", "block_rp_on_ohm"),
-    ("MN on-resistance", "ohm", "block_rn_on_ohm"),
-    ("Driver energy a period", "pJ", "block_drive_energy_pj"),
-    ("SS slope", "mV/us", "block_ss_slope_mv_per_us"),
-    ("Controller current, CMP high", "uA", "block_iq_ua"),
+    ("Divider ratio", "", "block_divider_ratio", "figure"),
+    ("Rr", "kohm", "block_rr_kohm", "figure"),
+    ("Cr", "pF", "block_cr_pf", "figure"),
+    ("Cc", "pF", "block_cc_pf", "figure"),
+    ("Divider resistance at FB", "kohm", "block_rth_kohm", "figure"),
+    ("Ramp lag at FB", "ns", "block_ramp_delay_ns", "figure"),
+    ("Comparator window at FB", "mV", "block_window_mv", "figure"),
+    ("Comparator centre", "mV", "block_centre_mv", "error"),
+    ("Hand-over shift, SS at REF", "mV", "block_handover_mv", "figure"),
+    ("Comparator delay, FB rising", "ns", "block_delay_off_ns", "figure"),
+    ("Comparator delay, FB falling", "ns", "block_delay_on_ns", "figure"),
+    ("Driver delay, SW falling", "ns", "block_delay_driver_off_ns", "figure"),
+    ("Driver delay, SW rising", "ns", "block_delay_driver_on_ns", "figure"),
+    ("MP on-resistance", "ohm", "block_rp_on_ohm", "figure"),
+    ("MN on-resistance", "ohm", "block_rn_on_ohm", "figure"),
+    ("Driver energy a period", "pJ", "block_drive_energy_pj", "figure"),
+    ("SS slope", "mV/us", "block_ss_slope_mv_per_us", "figure"),
+    ("Controller current, CMP high", "uA", "block_iq_ua", "figure"),
 )
+
+AGREEMENT = {
+    "fsw_mhz":        "figure",
+    "ripple_mv":      "figure",
+    "efficiency_pct": "efficiency",
+    "vout_mean_v":    "level",
+}
 
 
 class TableError(Exception):
@@ -178,11 +193,30 @@ class Run:
 
 # ---------------------------------------------------------------- tables
 
-def number(value):
-    return f"{value:.5g}"
+def significant_places(value, digits):
+    """Places after the point that leave digits significant, counted again after rounding
+    because 999.7 becomes 1000."""
+    if value == 0:
+        return 0
+    places = digits - 1 - math.floor(math.log10(abs(value)))
+    return digits - 1 - math.floor(math.log10(abs(round(value, places))))
 
 
-def spread(by_corner):
+def number(value, kind, sign=False):
+    """value rounded by the rule of its kind, without an exponent or a negative zero."""
+    if kind not in ROUNDING:
+        raise TableError(f"unknown kind of figure {kind}")
+    if not math.isfinite(value):
+        raise TableError(f"a {kind} of {value}")
+    digits, counted = ROUNDING[kind]
+    places = significant_places(value, digits) if counted == "significant" else digits
+    text = f"{round(value, places):{'+' if sign else ''}.{max(places, 0)}f}"
+    if float(text) == 0:
+        text = text.lstrip("+-")
+    return text
+
+
+def spread(by_corner, kind):
     """Min, typical and max over the corners and loads.
 
     Typical is the typical corner's figure, both figures where it has two loads, or the mean
@@ -193,12 +227,12 @@ def spread(by_corner):
         raise TableError("a row without figures")
     typical = by_corner.get("typical", [])
     if len(typical) > 2:
-        typical_text = f"{number(sum(typical) / len(typical))} (mean)"
+        typical_text = f"{number(sum(typical) / len(typical), kind)} (mean)"
     else:
-        typical_text = "/".join(number(value) for value in typical)
+        typical_text = "/".join(number(value, kind) for value in typical)
     if len(every) == 1 and typical:
         return "", typical_text, ""
-    return number(min(every)), typical_text, number(max(every))
+    return number(min(every), kind), typical_text, number(max(every), kind)
 
 
 def list_table(header, rows, widths):
@@ -211,8 +245,8 @@ def list_table(header, rows, widths):
 
 def electrical(run):
     rows = []
-    for parameter, conditions, unit, source, where in ELECTRICAL:
-        low, typical, high = spread(run.by_corner(where))
+    for parameter, conditions, unit, kind, source, where in ELECTRICAL:
+        low, typical, high = spread(run.by_corner(where), kind)
         rows.append([parameter, conditions, low, typical, high, unit, source])
     return list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source"], rows,
                       "30 22 9 9 9 8 8")
@@ -220,10 +254,9 @@ def electrical(run):
 
 def per_corner(run, entries, unit_column=True):
     rows = []
-    for entry in entries:
-        label, unit, name = (entry[0], entry[1], entry[2]) if unit_column else (entry[0], "", entry[1])
+    for label, unit, name, kind in entries:
         cells = [label] + ([unit] if unit_column else [])
-        cells += [number(run.model(corner, name)) for corner in CORNERS]
+        cells += [number(run.model(corner, name), kind) for corner in CORNERS]
         rows.append(cells)
     return rows
 
@@ -246,8 +279,13 @@ def agreement(spec):
         compared = model_agreement.compare(spec)
     except model_agreement.AgreementError as error:
         raise TableError(str(error)) from None
-    rows = [[corner, f"{1e3 * load:g} mA", name, number(model), number(transistors), f"{gap:+.2f}"]
-            for corner, load, name, _, model, transistors, gap in compared]
+    rows = []
+    for corner, load, name, _, model, transistors, gap in compared:
+        if name not in AGREEMENT:
+            raise TableError(f"no rounding for the model's figure {name}")
+        kind = AGREEMENT[name]
+        rows.append([corner, f"{1e3 * load:g} mA", name, number(model, kind), number(transistors, kind),
+                     number(gap, "error", sign=True)])
     return list_table(["Corner", "Load", "Figure", "Model", "Transistors", "Gap %"], rows,
                       "14 12 22 17 17 18")
 
