@@ -17,9 +17,18 @@ sim: layout
 
 # drawn core, generated and never committed; always redrawn (seconds), so that a patched
 # script is never hidden by an older GDS
+# Its extraction, with the parallel fingers and resistor chains merged, is the core that the
+# converter's benches simulate. A core that fails LVS is still drawn, for lvs to judge (the
+# fault fb_drain_on_pre_ref), and is left with no merged netlist, so that no bench runs an old one.
 layout:
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd output=build/gds/cb_core.gds -r layout/cb_core.py
+	@rm -f build/extracted/cb_core.merged.spice
+	@if $(SIGNOFF) extract $(CORE) cb_core; then \
+	  $(PYTHON) tools/merge_extracted.py build/extracted/cb_core.spice build/extracted/cb_core.merged.spice; \
+	else \
+	  echo "make layout: cb_core does not match its schematic, so build/extracted/cb_core.merged.spice is not written"; \
+	fi
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
