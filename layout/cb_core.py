@@ -11,7 +11,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from rows import Drawing, Gap, Mos, Resistor, RowCell, Tap  # noqa: E402
+from rows import Drawing, Gap, Mos, Resistor, RowCell, Tap, placements  # noqa: E402
 
 BLOCK_PORTS = {
     "bias":       ["VDDA", "AGND", "EN", "IBCMP", "IBSS", "BIASOK"],
@@ -309,10 +309,11 @@ PREAMP_ROWS = [
 ]
 LATCH_ROW = ["END", "XMPLFB1", "XMPLREF1", "XMPLREF2", "XMPLFB2", "END"]
 CROSS_ROW = ["END", "XMNLXFB1", "XMNLXREF1", "XMNLXREF2", "XMNLXFB2", "END"]
-LOAD_ROW  = ["XRFB1", "XRREF1", "XRREF2", "XRFB2", "XRCOM"]
+LOAD_ROW  = ["XRCOM", "XRFB2", "XRREF2", "XRREF1", "XRFB1"]
 
 LOAD_SEGMENTS  = 3
 WELL_GAP       = 2.0
+TIE_GAP        = 0.1      # substrate tie to the next well in a compact row, clear of NW.f1
 DEVICE_SPACING = 0.5
 
 
@@ -399,36 +400,44 @@ def comparator(drawing):
         return Tap(name, "ntap", net, 1.0, 1.0)
 
     # Well ties stand one device in from a well's end: a tie at the very end leaves a sliver of
-    # generated buried layer against its own (NBL.a).
+    # generated buried layer against its own (NBL.a). The latch pair's well ends in a 1 x 2 um tie
+    # instead, which passes and keeps the tie out of the latch nodes' span.
 
-    # latch stage with its bias, so that no latch node leaves the row
+    # bias and enable receiver
+    bias_row = ([ptap("TR00")] + [mos(name) for name in ("XMNENB", "XMNENBUF", "XMNNBIAS", "XMNXTAIL")]
+                + [ptap("TR01"), Gap(WELL_GAP), mos("XMPENB"), ntap("TR02", "VDDA")]
+                + [mos(name) for name in ("XMPENBUF", "XMPNBIAS", "XMPLTAIL1")]
+                + [ntap("TR03", "VDDA"), mos("XMPLTAIL2"), mos("XMPLTAIL3")])
+    bias_tracks = ["AGND", "EN", "enb", "en_buf", "nbias", "cross_tail", "VDDA", "IBCMP", "latch_tail"]
+
+    # Latch stage, output conversion and output inverters in one compact row. The latch pairs
+    # stand at the right, next to the preamplifier output columns, and the chain runs leftwards to
+    # CMP, so that each track is as long as the devices it joins.
     cross = paired(CROSS_ROW, lambda name: shorted(f"XMNX{name}", "nmos", 2.2, 0.5, "AGND"))
     latch = paired(LATCH_ROW, lambda name: shorted(f"XMPL{name}", "pmos", 4, 0.5, "latch_tail"))
-    latch_row = ([ptap("TR00"), mos("XMNNBIAS"), mos("XMNXTAIL"), ptap("TR01"), Gap(WELL_GAP)]
-                 + [mos("XMPNBIAS"), mos("XMPLTAIL1"), ntap("TR02", "VDDA"), mos("XMPLTAIL2"), mos("XMPLTAIL3")]
-                 + [Gap(WELL_GAP), latch[0], ntap("TR03", "latch_tail")] + latch[1:-1]
-                 + [ntap("TR04", "latch_tail"), latch[-1], Gap(WELL_GAP), ptap("TR05")] + cross
-                 + [mos(name) for name in ("XMNLDFB", "XMNLDREF", "XMNOFB", "XMNOREF")] + [ptap("TR06")])
-    latch_tracks = ["detect", "AGND", "mirror", "VDDA", "latch_fb", "cross_tail", "latch_ref", "IBCMP",
-                    "latch_tail", "nbias", "pre_fb", "pre_ref"]
+    logic_nmos = ([ptap("TR10")] + [mos(name) for name in ("XMNINV2", "XMNINV1", "XMNNOR1", "XMNNOR2")]
+                  + [ptap("TR11")])
+    logic_pmos = ([mos("XMPINV2"), ntap("TR12", "VDDA")]
+                  + [mos(name) for name in ("XMPINV1", "XMPNOR1", "XMPNOR2", "XMPHOLD", "XMPMO", "XMPMD")])
+    latch_nmos = ([ptap("TR13")] + [mos(name) for name in ("XMNOFB", "XMNOREF", "XMNLDFB", "XMNLDREF")] + cross
+                  + [ptap("TR14")])
+    latch_pmos = latch + [Tap("TR15", "ntap", "latch_tail", 1.0, 2.0)]
+    latch_row = logic_nmos + [Gap(TIE_GAP)] + logic_pmos + [Gap(TIE_GAP)] + latch_nmos + [Gap(TIE_GAP)] + latch_pmos
 
-    # output mirror and logic, mirror and detect nearest the columns
-    logic_row = ([ptap("TR10")] + [mos(name) for name in ("XMNINV2", "XMNINV1", "XMNENB", "XMNENBUF", "XMNNOR1",
-                                                          "XMNNOR2")]
-                 + [ptap("TR11"), Gap(WELL_GAP), mos("XMPINV2"), ntap("TR12", "VDDA")]
-                 + [mos(name) for name in ("XMPINV1", "XMPENB", "XMPENBUF", "XMPNOR1", "XMPNOR2", "XMPHOLD",
-                                           "XMPMO")]
-                 + [ntap("TR13", "VDDA"), mos("XMPMD")])
-    logic_tracks = ["mirror", "VDDA", "detect", "AGND", "EN", "en_buf", "enb", "nor_mid", "nor_out", "inverted",
-                    "CMP"]
+    # The latch nodes take the lowest tracks. Over the latch pairs every other level belongs to the
+    # logic at the left, so the latch and preamplifier tracks run there with no neighbour, and
+    # nor_mid, which is barely a track, does the same for CMP.
+    latch_tracks = ["latch_fb", "mirror", "latch_ref", "detect", "pre_fb", "nor_out", "pre_ref", "inverted",
+                    "AGND", "cross_tail", "latch_tail", "VDDA", "enb", "en_buf", "nor_mid", "CMP"]
 
-    # bias mirror and preamplifier loads
+    # Bias mirror and preamplifier loads. A load's left end is at the bottom of its body and climbs
+    # beside it, so the outputs take the right ends, next to their columns.
     loads = {
-        "XRFB1":  ("pre_fb", "pre_fb_mid", 43.5),
-        "XRFB2":  ("pre_fb_mid", "pre_common", 43.5),
-        "XRREF1": ("pre_ref", "pre_ref_mid", 43.5),
-        "XRREF2": ("pre_ref_mid", "pre_common", 43.5),
-        "XRCOM":  ("pre_common", "AGND", 27),
+        "XRFB1":  ("pre_fb_mid", "pre_fb", 43.5),
+        "XRFB2":  ("pre_common", "pre_fb_mid", 43.5),
+        "XRREF1": ("pre_ref_mid", "pre_ref", 43.5),
+        "XRREF2": ("pre_common", "pre_ref_mid", 43.5),
+        "XRCOM":  ("AGND", "pre_common", 27),
     }
     resistors = [Resistor(name, "rppd", 1, loads[name][2], LOAD_SEGMENTS, p=loads[name][0], n=loads[name][1])
                  for name in LOAD_ROW]
@@ -446,30 +455,35 @@ def comparator(drawing):
         preamp_rows.append([units[0], ntap(f"TA{row}0", "tail")] + units[1:middle]
                            + [ntap(f"TA{row}1", "tail")] + units[middle:-1]
                            + [ntap(f"TA{row}2", "tail"), units[-1]])
-    preamp_tracks = ["SS", "FB", "REF", "tail", "pre_fb", "VDDA", "pre_ref"]
 
-    # Columns: inputs and bias at the left, logic at the right, supplies between them.
-    rows = right_aligned(drawing, [latch_row, logic_row, load_row] + preamp_rows, DEVICE_SPACING)
+    # Outputs lowest, on the shortest straps, with empty levels parting them from each other and
+    # from the tail. The upper row swaps the two outputs, so that each carries the same wiring.
+    preamp_tracks = ["pre_fb", None, "VDDA", None, "pre_ref", None, "tail", "SS", "FB", "REF"]
+    swapped = {"pre_fb": "pre_ref", "pre_ref": "pre_fb"}
+    upper_tracks = [swapped.get(net, net) for net in preamp_tracks]
+
+    # Columns: inputs and bias at the left, logic at the right, supplies between them. The
+    # preamplifier outputs and CMP stand beside columns that end below them, and IBCMP is kept
+    # far from CMP, whose edges would kick every tail.
+    rows = [(bias_row, bias_tracks), (latch_row, latch_tracks, "compact"), (load_row, load_tracks)]
+    rows += [(preamp_rows[0], preamp_tracks, "compact"), (preamp_rows[1], upper_tracks, "compact")]
     block = RowCell(
-        drawing, "cb_comparator", spacing=DEVICE_SPACING,
-        rows=list(zip(rows, [latch_tracks, logic_tracks, load_tracks, preamp_tracks, preamp_tracks])),
-        columns=["FB", "REF", "SS", "tail", "pre_fb", "AGND", "pre_ref", "IBCMP", "VDDA", "EN", "en_buf", "mirror",
-                 "detect", "CMP"],
+        drawing, "cb_comparator", spacing=DEVICE_SPACING, rows=right_aligned(drawing, rows, DEVICE_SPACING),
+        columns=["FB", "REF", "SS", "tail", "IBCMP", "AGND", "cross_tail", "pre_fb", "latch_tail", "pre_ref",
+                 "en_buf", "VDDA", "EN", "enb", "CMP"],
         ports=BLOCK_PORTS["comparator"])
     close_metal1_notches(drawing, block.cell)
     close_thick_oxide_gaps(drawing, block.cell)
+    close_psd_notches(drawing, block.cell)
     return block
 
 
 def right_aligned(drawing, rows, spacing=1.0):
     """Rows padded on the left so that each ends at the columns, which keeps tracks short."""
-    def width(devices):
-        return sum(right - left for left, right, _, _ in (device.extent(drawing) for device in devices)) \
-            + spacing * len(devices)
-
-    widest = max(width(devices) for devices in rows)
-    return [[Gap(widest - width(devices) - spacing)] + devices if width(devices) < widest else devices
-            for devices in rows]
+    widths = [placements(drawing, devices, spacing, "compact" in options)[1] for devices, _, *options in rows]
+    widest = max(widths)
+    return [([Gap(widest - width - spacing)] + devices, tracks, *options) if width < widest
+            else (devices, tracks, *options) for (devices, tracks, *options), width in zip(rows, widths)]
 
 
 def close_thick_oxide_gaps(drawing, cell):
@@ -479,6 +493,15 @@ def close_thick_oxide_gaps(drawing, cell):
     half = round(0.43 / drawing.layout.dbu)
     oxide = pya.Region(cell.begin_shapes_rec(drawing.layer["ThickGateOx"])).merged()
     cell.shapes(drawing.layer["ThickGateOx"]).insert(oxide.sized(half).sized(-half) - oxide)
+
+
+def close_psd_notches(drawing, cell):
+    """Join the pSD of packed PMOS of unequal widths, whose steps leave notches under pSD.b."""
+    import pya
+
+    half = round(0.155 / drawing.layout.dbu)
+    implant = pya.Region(cell.begin_shapes_rec(drawing.layer["pSD"])).merged()
+    cell.shapes(drawing.layer["pSD"]).insert(implant.sized(half).sized(-half) - implant)
 
 
 def close_metal1_notches(drawing, cell):

@@ -46,6 +46,8 @@ ENDCAP      = 0.18    # PCell poly past Activ
 ROW_GAP     = 1.20    # from a channel's last track to the next row's Activ
 CHANNEL_GAP = 0.90    # from a row's top to its first track
 SEGMENT_GAP = 1.00    # between the series segments of a resistor
+PACKED_GAP  = 0.60    # Activ to Activ of neighbours of one kind and well in a compact row
+STRAP_START = 1.00    # from a compact row's Activ tops to its first track, clear of the gate contacts
 
 
 def microns(value):
@@ -116,6 +118,10 @@ class Mos:
     def well(self):
         return self.b if self.kind == "pmos" else None
 
+    @property
+    def height(self):
+        return self.w / self.ng
+
     def extent(self, drawing):
         box = self.master(drawing).dbbox()
         return box.left, box.right, box.bottom, self.w / self.ng + ENDCAP + GATE_BAR + 0.62
@@ -172,6 +178,10 @@ class Resistor:
         # room for a strap beside the body on each side
         return box.left - 0.7, box.right + 0.7, box.bottom, box.top
 
+    @property
+    def height(self):
+        return self.l / self.segments
+
     def place(self, drawing, cell, x, y):
         master = self.master(drawing)
         cell.insert(pya.DCellInstArray(master.cell_index(), pya.DTrans(x, y)))
@@ -216,6 +226,10 @@ class Tap:
         box = self.master(drawing).dbbox()
         return box.left, box.right, box.bottom, box.top
 
+    @property
+    def height(self):
+        return self.l
+
     def place(self, drawing, cell, x, y):
         master = self.master(drawing)
         cell.insert(pya.DCellInstArray(master.cell_index(), pya.DTrans(x, y)))
@@ -226,6 +240,7 @@ class Gap:
     """Empty room in a row."""
 
     well = None
+    height = 0.0
 
     def __init__(self, width):
         self.width = width
@@ -239,13 +254,36 @@ class Gap:
 
 # ---------------------------------------------------------------- cells of rows
 
+def packs(first, second):
+    """Whether two neighbours can share their margins: transistors of one kind on one bulk."""
+    return isinstance(first, Mos) and isinstance(second, Mos) and first.kind == second.kind and first.b == second.b
+
+
+def placements(drawing, devices, spacing, compact=False):
+    """The origin of each device along a row, and the row's width with its last spacing."""
+    origins = []
+    x = 0.0
+    previous = None     # (device, origin, Activ width)
+    for device in devices:
+        left, right, _, _ = device.extent(drawing)
+        if compact and previous and packs(previous[0], device):
+            x = previous[1] + previous[2] + PACKED_GAP + left
+        origins.append(x - left)
+        previous = (device, x - left, right + left)
+        x += right - left + spacing
+    return origins, x
+
+
 class RowCell:
     """A cell of device rows, each with its channel of tracks above it."""
 
     def __init__(self, drawing, name, rows, spacing=1.0, columns=None, ports=()):
         """rows: a list of (devices, tracks), bottom row first, where tracks names the nets of the
-        row's channel from the bottom up. columns: the order of the Metal3 columns at the right,
-        for the nets that leave their row. ports: nets whose columns reach the cell's top edge."""
+        row's channel from the bottom up, None for a level left empty. A third item "compact" hangs
+        the row's devices from one line, so that every strap of the row starts at the same height,
+        and stands transistors of one kind and well at PACKED_GAP. columns: the order of the Metal3
+        columns at the right, for the nets that leave their row. ports: nets whose columns reach the
+        cell's top edge."""
         self.drawing, self.name = drawing, name
         self.cell = drawing.layout.create_cell(name)
         self.ports = list(ports)
@@ -253,34 +291,41 @@ class RowCell:
         self.spans = {}        # (row, net) -> [x_min, x_max]
         y = 0.0
         right = 0.0
-        for index, (devices, tracks) in enumerate(rows):
-            if len(set(tracks)) != len(tracks):
+        for index, (devices, tracks, *options) in enumerate(rows):
+            nets = [net for net in tracks if net is not None]
+            if len(set(nets)) != len(nets):
                 raise ValueError(f"{name}, row {index}: a net has two tracks")
+            if options not in ([], ["compact"]):
+                raise ValueError(f"{name}, row {index}: options {options}")
+            compact = bool(options)
             extents = [device.extent(drawing) for device in devices]
-            y += max(0.0, -min(extent[2] for extent in extents))
-            x = 0.0
+            level = max(device.height for device in devices)
+            lifts = [level - device.height if compact else 0.0 for device in devices]
+            lowest = min(lift + extent[2] for lift, extent in zip(lifts, extents))
+            y += max(0.0, -lowest)
             row_top = y
-            row_bottom = y + min(extent[2] for extent in extents)
+            row_bottom = y + lowest
             terminals = []
             wells = []          # [net, x_left, x_right]
-            for device, (left, width_right, bottom, top) in zip(devices, extents):
+            origins, width = placements(drawing, devices, spacing, compact)
+            for device, origin, lift, (left, width_right, bottom, top) in zip(devices, origins, lifts, extents):
                 if device.well is not None:
-                    if wells and wells[-1][0] == device.well and abs(wells[-1][2] - (x - spacing)) < 1e-6:
-                        wells[-1][2] = x + width_right - left
+                    x_left, x_right = origin + left, origin + width_right
+                    if wells and wells[-1][0] == device.well and x_left <= wells[-1][2] + spacing + 1e-6:
+                        wells[-1][2] = max(wells[-1][2], x_right)
                     else:
-                        wells.append([device.well, x, x + width_right - left])
-                x -= left
-                terminals += device.place(drawing, self.cell, x, y)
-                x += width_right + spacing
-                row_top = max(row_top, y + top)
-            right = max(right, x)
+                        wells.append([device.well, x_left, x_right])
+                terminals += device.place(drawing, self.cell, origin, y + lift)
+                row_top = max(row_top, y + lift + top)
+            right = max(right, width)
 
             # one well over each run of devices on the same well net
             for net, x_left, x_right in wells:
                 drawing.box(self.cell, "NWell", x_left, row_bottom, x_right, row_top)
-            first = row_top + CHANNEL_GAP
+            first = y + level + STRAP_START if compact else row_top + CHANNEL_GAP
             for number, net in enumerate(tracks):
-                self.tracks[(index, net)] = first + number * TRACK_PITCH
+                if net is not None:
+                    self.tracks[(index, net)] = first + number * TRACK_PITCH
             for terminal in terminals:
                 if terminal.net is None:
                     continue

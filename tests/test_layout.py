@@ -49,6 +49,11 @@ class CommonCentroid(unittest.TestCase):
             with self.subTest(table=name):
                 self.assertTrue(balanced(table(name), "FB", "REF"))
 
+    def test_preamplifier_loads(self):
+        rows = table("LOAD_ROW")
+        self.assertTrue(balanced(rows, "FB", "REF"))
+        self.assertTrue(any("COM" in end for end in (rows[0][0], rows[0][-1])))
+
     def test_known_centroid(self):
         rows = [["END", "XA1", "XB1", "XB2", "XA2", "END"]]
         self.assertEqual(centroid(rows, "XA"), (2, 0, Fraction(5, 2)))
