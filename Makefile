@@ -44,6 +44,8 @@ check: test layout
 	@status=0; \
 	$(PYTHON) tools/model_agreement.py build/signoff/cinder_buck/spec > build/model-agreement.log || status=1; \
 	cat build/model-agreement.log; \
+	echo "---------------------------------------------------------------- CPU time, from signoff's logs"; \
+	$(PYTHON) tools/cpu_time.py build/signoff/cb_core build/signoff/cinder_buck || status=1; \
 	for log in build/signoff-core.log build/signoff-run.log; do \
 	  verdict=$$(tail -n 1 $$log); \
 	  case "$$verdict" in \

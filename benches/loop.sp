@@ -1,10 +1,17 @@
-* loop bench: the converter regulating from its steady state
+* loop bench: the converter regulating from its preset
 * ----------------------------------------------------------------------------
 * loop.sp   loop bench, regulating from its preset
 * ----------------------------------------------------------------------------
 
-* 15 us holds at least 20 whole periods down to 1.45 MHz, below the slow corner's 1.6 MHz
-.param iload=0.03 settle=20u span=15u step=1n
+* The window opens 4 us after the second pass starts (its post-processing is told the same),
+* and 5.5 us hold at least 11 whole periods down to 2 MHz. KLU solves the extracted core's
+* matrix about a tenth faster than the default solver.
+.options klu
+.param iload=0.03 first=2.4u settle=4u span=5.5u step=1n
+.param vout_start=1.2 stop={first}
+.csparam settle={settle}
+.csparam span={span}
+.csparam vdd_level={vdd}
 .param en_start=1 en_end=1 en_at=0.1u
 .param sup_start=1 sup_ramp=1n
 .param dip_at=1 dip_edge=1u dip_width=20u dip_level=1.2
@@ -18,15 +25,37 @@
 
 XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 
-* start in regulation
-.ic v(vout)=1.2 v(sw)=1.2 v(xdut.xcore.xdivider_a)=1.2 v(xdut.ss)={vdd-0.5}
+* ------------------------------------------------------------ preset
+* VOUT starts at vout_start, and SW and node A at VOUT plus the DCR's drop, their means,
+* which also starts the inductor at the load current.
+.ic v(vout)={vout_start} v(sw)={vout_start+0.1*iload} v(xdut.xcore.xdivider_a)={vout_start+0.1*iload}
+.ic v(xdut.ss)={vdd-0.5}
 .include benches/bias_nodeset.inc
 
 .save v(vout) v(sw) v(xdut.gp) v(xdut.gn) v(vddp) v(vdda) v(vref) v(xdut.ss) v(xdut.fb)
 .save i(vpina) i(vpinp) i(vsenseo)
-.tran {step} {settle+span}
+.tran {step} {stop}
 
 .control
+* ------------------------------------------------------------ first pass
+* The comparator holds the mean of FB within a few periods, but VOUT follows it only
+* through Cc, Cr and the divider, with a time constant near 11 us. The first pass gives
+* the level that the output settles to, mean FB / ratio, with the divider's ratio from
+* the operating point, and the second starts from that level.
+run
+let half = vdd_level / 2
+meas tran fb_from when v(sw)=$&half rise=3
+meas tran fb_to   when v(sw)=$&half rise=6
+meas tran fb_mean avg v(xdut.fb) from=$&fb_from to=$&fb_to
+let ratio = v(xdut.fb)[0] / v(vout)[0]
+let level = fb_mean / ratio
+echo "preset_vout_v = $&level"
+
+* ------------------------------------------------------------ second pass
+alterparam vout_start = $&level
+let stop_second = settle + span
+alterparam stop = $&stop_second
+reset
 run
 let gp = v(xdut.gp)
 let gn = v(xdut.gn)

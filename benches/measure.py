@@ -148,20 +148,35 @@ def switching_figures(waves, settle, least=MIN_PERIODS):
     }
 
 
-def loop_figures(waves, settle, least=MIN_PERIODS):
+def ripple_per_period(time, vout, edges):
+    """Largest peak-to-peak of VOUT within one switching period, so that a slow drift of the
+    DC level over the window is not counted as ripple."""
+    return max(np.ptp(vout[(time >= start) & (time <= stop)]) for start, stop in zip(edges[:-1], edges[1:]))
+
+
+def loop_figures(waves, settle, least=MIN_PERIODS, cout=None):
+    """Loop figures over whole periods. With cout, the energy that the output capacitor gains
+    or loses between the first and last rising edges of SW counts as delivered power, so that
+    a DC level still settling does not show in the efficiency."""
     first, last, _ = periods(waves, settle, least)
     time = waves["time"]
+    edges = crossings(time, waves["sw"], waves["vddp"] / 2, rising=True)
+    edges = edges[(edges >= first) & (edges <= last)]
     mean = lambda name: average(time, waves[name], first, last)
     power_in = average(time, waves["vdda"] * waves["ivdda"] + waves["vddp"] * waves["ivddp"], first, last)
     power_out = average(time, waves["vout"] * waves["iout"], first, last)
+    if cout is not None:
+        if not cout > 0:
+            raise MeasureError(f"output capacitance {cout:g} F")
+        start, stop = np.interp([first, last], time, waves["vout"])
+        power_out += 0.5 * cout * (stop ** 2 - start ** 2) / (last - first)
     if power_in <= 0:
         raise MeasureError(f"input power is {power_in:g} W")
-    low, high = extremes(time, waves["vout"], first, last)
     fb_low, fb_high = extremes(time, waves["fb"], first, last)
     figures = {
         "vout_error_pct": 100 * abs(mean("vout") - VOUT_TARGET) / VOUT_TARGET,
         "vout_mean_v": mean("vout"),
-        "ripple_mv": 1e3 * (high - low),
+        "ripple_mv": 1e3 * ripple_per_period(time, waves["vout"], edges),
         "efficiency_pct": 100 * power_out / power_in,
         "iq_controller_ua": 1e6 * mean("ivdda"),
         "fb_ramp_mv": 1e3 * (fb_high - fb_low),
@@ -181,12 +196,13 @@ def main(argv=None):
     parser.add_argument("kind", choices=["loop", "switching"])
     parser.add_argument("--settle", type=float, default=20e-6)
     parser.add_argument("--periods", type=int, default=MIN_PERIODS, help="least whole periods measured")
+    parser.add_argument("--cout", type=float, help="output capacitance, F, for the stored energy")
     parser.add_argument("--file")
     args = parser.parse_args(argv)
     path = args.file or Path(os.environ.get("SIGNOFF_DIR", "."), "waves.dat")
     try:
         if args.kind == "loop":
-            figures = loop_figures(read_waves(path, LOOP), args.settle, args.periods)
+            figures = loop_figures(read_waves(path, LOOP), args.settle, args.periods, args.cout)
         else:
             figures = switching_figures(read_waves(path, SWITCHING), args.settle, args.periods)
     except MeasureError as error:

@@ -41,10 +41,14 @@ XMNFA   follow        run       AGND          AGND  sg13_hv_nmos w=1u  l=0.6u  $
 XMNFB   follow        en_late   AGND          AGND  sg13_hv_nmos w=1u  l=0.6u  $ logic, 3.3 V gate length
 
 * ------------------------------------------------------------ ramp capacitor
-* The comparator's SS inputs couple the wake-up of its tail into SS, about +20 mV (+27 mV fast),
-* which FB sheds through the divider but SS keeps. XCKICK takes back about half of it as the hold
-* ends, so that SS starts 10 to 16 mV above FB, inside half a window at every corner.
-XMPPASS IBSS          hold      SS            VDDA  sg13_hv_pmos w=2u  l=0.5u  $ parks IBSS at VDDA while held, so none of it is lost
+* As EN rises, the comparator's tail wakes and lifts SS by 16 to 31 mV through its SS inputs,
+* while SS still follows FB. As the hold ends, XCKICK takes 10 mV back and FB sheds its own
+* share through the divider, so SS starts about 8 mV below FB at typical and slow. At fast
+* the charge left on IBSS adds a step, and SS starts up to 14 mV above FB.
+* While held, XMPPASS is off and IBSS floats when EN is low, near 0.24 V at typical, 0 V at
+* slow and 3.5 V at fast (leakage at 125 C). The mirror must first bring IBSS up to SS, so the
+* ramp begins about 1.3 us after the hold ends at typical and 2.5 us at slow.
+XMPPASS IBSS          hold      SS            VDDA  sg13_hv_pmos w=2u  l=0.5u  $ IBSS to SS once released
 XMNDIS  SS            discharge AGND          AGND  sg13_hv_nmos w=4u  l=0.6u  $ empties 11 pF within 1 us from a 1.2 V gate
 XMNFOL  SS            follow    FB            AGND  sg13_hv_nmos w=1u  l=0.6u  $ small, FB already sits behind 300 kohm
 XCSS1   SS            AGND      cap_cmim      w=61.5u l=61.5u                  $ 5.7 pF unit under the MIM area limit

@@ -34,9 +34,10 @@ NOISE_LOW = 1e3
 # the plan's typical frequency at every corner.
 DRIVER_FREQUENCY = 2.1e6
 
-# short loop: the preset settles in 8 us, and 7 us hold 10 whole periods down to 1.6 MHz
-LOOP_SETTLE = 8e-6
-LOOP_SPAN = 7e-6
+# Short loop for its frequency alone, which settles within a few periods of the preset: 5 us
+# hold 10 whole periods down to 2 MHz, below the slow corner's 2.2 MHz.
+LOOP_SETTLE = 3e-6
+LOOP_SPAN = 5e-6
 LOOP_PERIODS = 10
 
 
@@ -170,7 +171,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    # The loop's own 8 us settle leaves the injection network's slow modes (Rr Cr, and Cc into
+    # The loop's own 3 us settle leaves the injection network's slow modes (Rr Cr, and Cc into
     # the divider) still moving the output a little, which frequency does not feel but ripple
     # and efficiency do, so only its frequency is compared here.
     figures["loop_fsw_mhz"] = loop["fsw_mhz"]

@@ -172,6 +172,40 @@ class Loop(unittest.TestCase):
         self.assertAlmostEqual(figures["fb_ramp_mv"], 30.0, places=1)
         self.assertAlmostEqual(figures["ss_ref_v"], 2.2, places=6)
 
+    def test_ripple_leaves_out_a_drift(self):
+        waves = loop_waves()
+        waves["vout"] = waves["vout"] + 0.004 * waves["time"] / waves["time"][-1]
+        figures = measure.loop_figures(waves, settle=1e-6)
+        self.assertAlmostEqual(figures["ripple_mv"], 10.0, delta=0.2)
+
+    def test_ripple_is_the_largest_period(self):
+        for position in (3, 25):
+            waves = loop_waves()
+            time = waves["time"]
+            inside = (time >= 1e-6 + position * 0.5e-6) & (time < 1e-6 + (position + 1) * 0.5e-6)
+            waves["vout"] = np.where(inside, 1.2 + 2 * (waves["vout"] - 1.2), waves["vout"])
+            figures = measure.loop_figures(waves, settle=1e-6)
+            self.assertAlmostEqual(figures["ripple_mv"], 20.0, delta=0.2)
+
+    def test_stored_energy_counts_as_delivered(self):
+        # VOUT rises 2 mV over the window into 4.7 uF: about 0.2 mW more delivered either way up
+        for sign in (1, -1):
+            waves = loop_waves()
+            time = waves["time"]
+            waves["vout"] = waves["vout"] + sign * 0.002 * time / time[-1]
+            first, last, _ = measure.periods(waves, 1e-6)
+            start, stop = np.interp([first, last], time, waves["vout"])
+            stored = 0.5 * 4.7e-6 * (stop ** 2 - start ** 2) / (last - first)
+            plain = measure.loop_figures(waves, settle=1e-6)
+            counted = measure.loop_figures(waves, settle=1e-6, cout=4.7e-6)
+            power_in = 3.3 * 100e-6 + 3.3 * 0.014
+            self.assertAlmostEqual(counted["efficiency_pct"] - plain["efficiency_pct"], 100 * stored / power_in, places=6)
+            self.assertGreater(sign * stored, 0.15e-3)
+
+    def test_bad_output_capacitance(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.loop_figures(loop_waves(), settle=1e-6, cout=0.0)
+
     def test_error_is_unsigned_and_not_halved(self):
         for level in (1.17, 1.23):
             figures = measure.loop_figures(loop_waves(vout_mean=level), settle=1e-6)
