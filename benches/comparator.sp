@@ -67,7 +67,8 @@ RFB   fb_source fb 1k
 
 .control
 save v(fb) v(cmp) v(vdda) v(vref) i(vcmpsupply)
-tran 2n 62.5u
+* A 2 ns largest step read the delay up to 0.8 ns short at the slow ramp.
+tran 2n 62.5u 0 0.5n
 
 * A failed meas leaves its vector untouched, so every one starts at -1 and
 * a figure is printed only when all of its inputs were found.
