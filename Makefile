@@ -17,7 +17,7 @@ sim: layout
 
 # drawn core, generated and never committed; always redrawn (seconds), so that a patched
 # script is never hidden by an older GDS
-# Its extraction, with the parallel fingers and resistor chains merged, is the core that the
+# Its extraction, with its parallel fingers merged, is the core that the
 # converter's benches simulate. A core that fails LVS is still drawn, for lvs to judge (the
 # fault fb_drain_on_pre_ref), and is left with no merged netlist, so that no bench runs an old one.
 layout:

@@ -26,7 +26,9 @@ CDECAPA  vdda_board 0 100n
 VPINA    vdda_board vdda 0
 
 * reference, 0.6 V through 10 kohm
-VREFSRC  ref_source 0 0.6
+* ref_kick lifts the reference from 1 to 30 ns, for a loop bench to start the high side.
+.param ref_kick=0
+VREFSRC  ref_source 0 PWL(0 0.6 1n 0.6 2n {0.6+ref_kick} 30n {0.6+ref_kick} 31n 0.6)
 RREF     ref_source vref 10k
 
 * enable, a 10 ns edge through 1 kohm, following the supply

@@ -4,9 +4,7 @@
 * ----------------------------------------------------------------------------
 
 * The window opens 4 us after the second pass starts (its post-processing is told the same),
-* and 5.5 us hold at least 11 whole periods down to 2 MHz. KLU solves the extracted core's
-* matrix about a tenth faster than the default solver.
-.options klu
+* and 5.5 us hold at least 11 whole periods down to 2 MHz.
 .param iload=0.03 first=2.4u settle=4u span=5.5u step=1n
 .param vout_start=1.2 stop={first}
 .csparam settle={settle}
@@ -31,6 +29,12 @@ XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 .ic v(vout)={vout_start} v(sw)={vout_start+0.1*iload} v(xdut.xcore.xdivider_a)={vout_start+0.1*iload}
 .ic v(xdut.ss)={vdd-0.5}
 .include benches/bias_nodeset.inc
+
+* The comparator is bistable inside its window, so with FB at its centre the operating point
+* could leave the high side off, and the first pulse came only once VOUT had drooped to the
+* lower trip point (3.5 us later at slow_hot, 30 mA). REF is lifted 40 mV from 2 to 30 ns,
+* which turns the high side on if it was off, and changes nothing if it was on.
+.param ref_kick=0.04
 
 .save v(vout) v(sw) v(xdut.gp) v(xdut.gn) v(vddp) v(vdda) v(vref) v(xdut.ss) v(xdut.fb)
 .save i(vpina) i(vpinp) i(vsenseo)

@@ -36,8 +36,6 @@ BENLOW   en 0 I = 1m * v(en_source) * v(en_low_wave)
 BSSFB    ss_above_fb 0 V = v(xdut.ss) - v(xdut.fb)
 
 .save v(vout) i(vsensel) v(xdut.gp) v(ss_above_fb) v(xdut.biasok)
-* KLU solves the extracted core's matrix about a tenth faster than the default solver.
-.options klu
 .tran 1n {release+window}
 
 * ------------------------------------------------------------ figures

@@ -409,7 +409,7 @@ parameter at the corner on the same netlists as the other benches, the core as e
 decks in ``model/decks/`` run the divider in AC, the comparator with slow triangles and ramps at
 the loop's slopes, the switches at 0.1 A, the non-overlap generator into the power stage at
 2.1 MHz, and the bias with the soft-start from EN. The bench then runs the transistor loop at
-30 mA for 15 us from a preset and compares the two frequencies (model_fsw_agreement, at most
+30 mA for 8 us from a preset and compares the two frequencies (model_fsw_agreement, at most
 20 %). No figure of this section comes from another bench.
 
 7.1 Block parameters

@@ -220,3 +220,72 @@ named in section 1 unless the cell names another run.
        the A units equals that of the B units, and a swapped table fails)
      - Held. The fault fails lvs. The test passes on the drawn table and fails on the swapped
        one.
+
+3 Review of the drawn core's landing
+====================================
+
+A review of the landing that added the model and the datasheet (commit 699f297) read its
+documents, plots and benches and found the cases below. They are numbered on from the plan's own
+findings, after the four that the pulse-skipping plan holds (17 to 20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 27 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - 21
+     - CI took 68.8 minutes on eight cores and 456 CPU-minutes, so on a machine of two cores it
+       would pass CI's limit of 120 minutes.
+     - High
+     - The loop decks run in two passes from a preset at the level that FB sets (4 us settle,
+       5.5 us window), the core is simulated as a merged extraction and the model's loop runs
+       8 us. No row lost a corner, a sample or a case.
+     - the CPU-time table that make check prints (tools/cpu_time.py), doc/ci_cost.rst
+     - See doc/ci_cost.rst for the CI run's figures.
+   * - 22
+     - comparator_delay missed 20 ns at fast on the drawn core (21.05 ns).
+     - Medium
+     - The latch stage and its output conversion in one compact row beside the preamplifier's
+       outputs (design failures, section 1.2, attempt 4). The bench's largest step is 0.5 ns,
+       because 2 ns read the delay up to 0.8 ns short.
+     - comparator bench at three corners (comparator_delay, comparator_window)
+     - Held. 14.05 ns typical, 12.60 ns slow, 16.30 ns fast; window 29.6 to 37.5 mV.
+   * - 23
+     - The footers of efficiency.png and losses.png gave the folder of the CI clone that made
+       them, and the datasheet's generated tables printed five significant digits.
+     - Low
+     - A footer names the run by its commit, its configuration and its corners, and is refused
+       if it holds a path. The tables round each kind of figure by one rule (three significant
+       digits, 1 mV for a level, 0.1 point for an efficiency, 0.01 point for an error).
+     - tests/test_curves.py, tests/test_datasheet_tables.py
+     - Fixed. The tests pass; the plots and tables are regenerated from the CI run that the
+       README names.
+   * - 24
+     - benches/nonoverlap.sp left out the wire loads that cinder_buck puts on GP, GN, SW, CMP and
+       BIASOK, so its dead times were not the loop's.
+     - Low
+     - The bench carries the macro's cparasitic loads (150, 120, 200, 30 and 40 fF).
+     - nonoverlap bench (nonoverlap_dead_rise, nonoverlap_dead_fall, nonoverlap_overlap)
+     - Fixed. 2.68 and 2.71 ns at typical, no overlap (2.68 and 2.70 ns without the loads).
+   * - 25
+     - The soft-start comments disagreed with what was measured: SS was said to start 10 to
+       16 mV above FB after a hold, and IBSS to be parked at VDDA.
+     - Low
+     - The comments give what the startup bench's waveforms show at three corners: SS starts
+       about 8 mV below FB at typical and slow and up to 14 mV above it at fast, and after a
+       start from EN low IBSS floats (0.24 V typical, 0 V slow, 3.5 V fast), so the ramp begins
+       about 1.3 us (typical) and 2.5 us (slow) after the hold ends.
+     - startup bench, pre-charged release from 1.2 V and start from 0 V at 10 mA, three corners
+       (waveforms saved by a copy of the deck, not kept); bias and startup rows in CI
+     - Fixed in the comments. No circuit change.
+   * - 26
+     - make crossings had not been run whole after the comparator's loads changed.
+     - Low
+     - make crossings was run on the final circuits, and doc/crossings.rst gives every figure.
+     - make crossings
+     - See doc/crossings.rst.

@@ -158,6 +158,52 @@ extracted netlist unless stated.
        typical, 17.15 ns slow and 21.05 ns fast (comparator bench on the extracted core,
        uncommitted change on top of commit 918d873). Fast still misses, and comparator_delay
        stays pending with that figure.
+       Attempt 4, the latch stage and its output conversion (detect, mirror, the NOR and the
+       output inverter) redrawn as one compact row beside the preamplifier's outputs, whose
+       tracks span only the devices they join, with the ABBA pairs and the centroid kept. The
+       extracted capacitance fell as in the table below (signoff extract on the drawings before
+       and after). The delay is now 14.05 ns typical, 12.60 ns slow and 16.30 ns fast at a
+       0.5 ns largest step (13.45, 12.02 and 15.51 ns at the bench's former 2 ns step, which read
+       it up to 0.8 ns short), with the window 33.4, 29.6 and 37.5 mV (comparator bench on the
+       merged extracted core of commit b349c0f, signoff sim at each corner). comparator_delay is
+       met at every corner and has left the pending list. Removing all of the comparator's
+       extracted wiring from the old drawing gave 9.2 ns at typical, so its wiring had added
+       9.4 ns, not 14.
+
+       .. list-table::
+          :header-rows: 1
+          :widths: 20 16 32 16 32
+
+          * - Node
+            - Before
+            - Largest couplings before
+            - After
+            - Largest couplings after
+          * - latch_fb
+            - 25.7 fF
+            - cross_tail 6.2, AGND 5.6, latch_ref 5.4 fF
+            - 8.4 fF
+            - AGND 3.2, latch_ref 2.1, latch_tail 1.5 fF
+          * - latch_ref
+            - 26.8 fF
+            - cross_tail 6.4, AGND 6.1, latch_fb 5.4 fF
+            - 10.0 fF
+            - AGND 3.7, latch_fb 2.1, cross_tail 1.6 fF
+          * - pre_fb
+            - 77.0 fF
+            - tail 25.8, AGND 15.9, VDDA 12.0 fF
+            - 38.6 fF
+            - tail 12.4, AGND 8.3, VDDA 6.4 fF
+          * - pre_ref
+            - 69.3 fF
+            - AGND 19.8, tail 10.6, VDDA 9.1 fF
+            - 40.7 fF
+            - tail 12.4, AGND 7.5, VDDA 3.9 fF
+          * - detect
+            - 22.2 fF
+            - AGND 10.0, VDDA 5.7, mirror 2.3 fF
+            - 7.3 fF
+            - AGND 2.4, nor_out 1.5, VDDA 1.3 fF
    * - The core's window at VOUT was 47.6 mV at the crossing of fast process with wcs
        passives, against 50 mV, and the window at FB spanned 25.5 to 48.0 mV over the
        crossings (make crossings on commit 2a89b42).
@@ -281,6 +327,45 @@ The following failures were met in the loop benches.
        frequency falls with it.
      - The loop benches measure over 15 us, which holds 20 periods down to 1.45 MHz.
 
+   * - A loop run stopped on "timestep too small" at 1.2 us (typical, 30 mA) with its largest
+       step raised from 1 to 3 ns, and at 2.6 us with trtol=30 in place of 7, each with
+       "trouble with node vddp_board" (the VDDP decoupling node). In the startup bench a 3 ns
+       largest step stopped six of its seven cases at typical (6.5 to 139 us), and a 10 ns step
+       stopped the 50 mA supply dip at its first pulse after the dip (101.3 us), with or without
+       0.5 nH of ESL in the board's decoupling capacitors and with itl4=100.
+     - Not found. Every stop comes at the first switching edges after a stretch of large steps,
+       and the step is then cut to 1e-20 s without convergence. reltol 2e-4, gmin 1e-15 and
+       maxord 2 stopped too; the trapezoidal rule ran through, but was not taken, because it
+       changes every figure's integration.
+     - The loop and startup benches keep their 1 ns largest step. Their cost is cut by a shorter
+       loop run and the merged core netlist instead (CI cost, section 1).
+   * - With KLU as the solver, which ran a loop transient about a tenth faster, the startup
+       bench stopped on its timestep at 30.1 us in the release into 0.6 V at fast ("trouble with
+       node vddp_board"), on the merged and redrawn core.
+     - Not found. The same deck with the default solver ran through (il_peak_ma 189.3 mA).
+     - Every deck keeps ngspice's default solver.
+   * - With the core's resistor chains merged into one resistor each, the model bench failed at
+       typical (ramp delay -0.1 ns, outside its plausible range), and the loop ran at 2.79 MHz
+       typical and 3.02 MHz fast.
+     - The kit's rppd lumps its body capacitance at its two ends. Magic's segments spread it
+       along Rr, which lags the ramp at FB by about 11 ns (section 4), and one merged Rr lost
+       that lag, which shortens the loop delay.
+     - tools/merge_extracted.py merges parallel fingers only and keeps the resistor segments as
+       drawn (its --merge-resistors option merges them too, and no configuration uses it).
+   * - A loop run of 3.6 + 11.5 us from an exact preset of the steady state (the state that a
+       first pass gave at an instant of its switching, with the level moved to mean FB over the
+       ratio) still left VOUT 0.4 to 0.9 mV off, settling with 2.8 and 11 us time constants,
+       which moved the efficiency by up to 1 point (typical, 30 mA).
+     - Every preset in the operating point disturbs a stored charge that the loop recovers only
+       through Cc, Cr and the divider: a latch left metastable inside its window, SW held at
+       1.2 V against Rr's settled charge, an edge started 5 ns early. Holding the comparator's
+       latch nodes or the low-side enable latch in the operating point made it fail to
+       converge at 5 mA, with gmin and source stepping.
+     - The second pass starts from the first pass's own preset, moved to the level that FB
+       sets, and measures after a 4 us settle. The efficiency counts the output capacitor's
+       change of stored energy as delivered power, and the ripple is the largest peak to peak
+       within one period, so that the remaining drift of 0.1 to 0.3 mV is in neither.
+
 3 Layout
 ========
 
@@ -322,8 +407,10 @@ benches above. The failures below were met while it was drawn.
      - The contacts stop short of the corners.
 
 The extracted capacitance on the nodes that matter is compared below with the schematic's
-former estimates. The latch nodes carry more than the 20 fF that cured the timestep stops, and
-no loop run on the extracted core has stopped on its timestep.
+former estimates, for the drawing before the latch row was redrawn. The redrawn latch nodes
+carry 8.4 and 10.0 fF (section 1.2), less than the 20 fF that once cured the timestep stops on
+the schematic. No loop run on the redrawn core stopped on its timestep in the runs named in the
+CI cost document.
 
 .. list-table::
    :header-rows: 1

@@ -32,7 +32,7 @@ def signoff_folder(root, checks, runs=(), faults=()):
     report = {"checks": {name: {"seconds": seconds} for name, seconds in checks.items()}}
     (folder / "report.json").write_text(json.dumps(report))
     for bench, run, seconds, post in runs:
-        tool(folder / "spec" / bench / run, "run", START, seconds)
+        tool(folder / "spec" / bench / run, "command" if bench == "model" else "run", START, seconds)
         if post is not None:
             tool(folder / "spec" / bench / run, "post", START + seconds, post)
     for name, seconds in faults:
@@ -49,13 +49,15 @@ class Costs(unittest.TestCase):
                                     runs=[("reg", "typical_iload_0.005", 300, 2),
                                           ("reg", "typical_iload_0.05", 120, 3),
                                           ("reg", "typical_iload_0.005_sample_1", 60, 1),
-                                          ("startup", "fast_iload_0.01", 600, None)],
+                                          ("startup", "fast_iload_0.01", 600, None),
+                                          ("model", "slow", 150, None)],
                                     faults=[("softstart_cap", 180)])
             table = cpu_time.costs(folder)
         self.assertEqual(table[("drc", "")], 240)
         self.assertEqual(table[("reg", "typical")], 425)
         self.assertEqual(table[("reg mismatch", "typical")], 61)
         self.assertEqual(table[("startup", "fast")], 600)
+        self.assertEqual(table[("model", "slow")], 150)
         self.assertEqual(table[("fault softstart_cap", "")], 181)
         self.assertNotIn(("spec", ""), table)
 

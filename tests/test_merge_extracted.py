@@ -19,9 +19,9 @@ merge_extracted = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(merge_extracted)
 
 
-def merged(case):
+def merged(case, resistor_chains=True):
     header, subckt, elements = merge_extracted.read(CASES / case)
-    return {item.name: item for item in merge_extracted.merge(elements, subckt[1])}
+    return {item.name: item for item in merge_extracted.merge(elements, subckt[1], resistor_chains)}
 
 
 def value(item, key):
@@ -79,6 +79,13 @@ class Fingers(unittest.TestCase):
 # ---------------------------------------------------------------- resistors
 
 class Chains(unittest.TestCase):
+    def test_segments_kept_unless_asked(self):
+        kept = merged("merge_chain.spice", resistor_chains=False)
+        header, subckt, elements = merge_extracted.read(CASES / "merge_chain.spice")
+        resistors = [item for item in elements if item.model.lower() in merge_extracted.RESISTORS]
+        self.assertEqual(sum(item.model.lower() in merge_extracted.RESISTORS for item in kept.values()), len(resistors))
+        self.assertGreater(len(resistors), 1)
+
     def test_three_segments_become_one(self):
         items = merged("merge_chain.spice")
         resistors = [item for item in items.values() if item.model == "rppd"]

@@ -3,7 +3,8 @@
 # cpu_time.py   CPU-minutes of a sign-off run, by bench and corner
 # ----------------------------------------------------------------------------
 """Reads the folders that `signoff run` leaves (build/signoff/NAME) and prints the CPU time of
-every check, with the spec check split by bench and corner and the faults by name.
+every check, with the spec check split by bench and corner and the faults by name. A command
+bench (the model) counts its command, which runs its own simulations one after another.
 
 Each simulation, post-processing step and fault run runs on one thread, so its CPU time is
 its wall time: the modification time of TOOL.log less that of TOOL.log.cmd, which signoff
@@ -65,13 +66,15 @@ def costs(folder):
             table[(name, "")] += seconds
 
     # benches, one run a corner, load or sample
-    runs = sorted(path.parent for path in (folder / "spec").glob("*/*/run.log.cmd"))
+    runs = sorted({path.parent for name in ("run", "command")
+                   for path in (folder / "spec").glob(f"*/*/{name}.log.cmd")})
     if checks.get("spec", 0) > 0 and not runs:
         raise CostError(f"{folder}: the spec check ran, but no run folder holds a run.log.cmd")
     for run in runs:
         bench = run.parent.name
         corner, sample = split_run(run.name)
-        seconds = tool_seconds(run, "run")
+        # a deck's run, or a command bench's whole command with its own simulations
+        seconds = tool_seconds(run, "run" if (run / "run.log.cmd").is_file() else "command")
         if (run / "post.log.cmd").is_file():
             seconds += tool_seconds(run, "post")
         table[(f"{bench} mismatch" if sample else bench, corner)] += seconds

@@ -8,7 +8,8 @@ comparator trip points, hand-over and delays of the drawn core
 .include cells.spice
 
 * The slow triangles let the timestep grow to its limit, and at 20 ns the delays came
-* out up to half short. A 10 ns limit and trtol 1 hold them within 0.1 ns of a 2 ns run.
+* out up to half short. A 10 ns limit and trtol 1 held them within 0.1 ns of a 2 ns run, but
+* stopped on the timestep at a latch flip on the redrawn core, so the limit is 2 ns.
 .option trtol=1
 
 * ---- supply, reference and enable --------------------------------------------
@@ -78,7 +79,7 @@ RFB       fb_source    fb           1k
 
 .control
 save v(fb) v(cmp) v(vdda) v(vref)
-tran 10n $&t_hand_end
+tran 2n $&t_hand_end
 
 * A failed meas keeps its old value, so every one starts at -1 and a figure
 * is printed only when all of its inputs were found in this run.

@@ -21,6 +21,10 @@ XDUT vdda vddp 0 0 en vref vout sw cinder_buck
 .ic v(vout)={vout_start} v(sw)={vout_start} v(xdut.xcore.xdivider_a)={vout_start+0.1*iload} v(xdut.ss)={vdd-0.5}
 .include benches/bias_nodeset.inc
 
+* REF is lifted 40 mV from 2 to 30 ns, so that the comparator, bistable inside its window,
+* starts with the high side on rather than waiting for VOUT to droop.
+.param ref_kick=0.04
+
 .save v(vout) v(sw) v(xdut.gp) v(xdut.gn) v(vddp) v(vdda) v(vref) v(xdut.ss) v(xdut.fb)
 .save i(vpina) i(vpinp) i(vsenseo)
 .tran {step} {settle+span}

@@ -104,7 +104,7 @@ Two commands do all the work on a machine that has the tools of section 4.
 | Command | What it does |
 |---|---|
 | `make sim` | Draws the core, then runs the whole converter at the typical corner and 30 mA (the eff bench) and prints its figures |
-| `make check` | Runs the unit tests (the measurement code, the model, the layout tables, the tables and curves), draws the core, then runs `signoff run` whole on `signoff/cb_core.toml` and `signoff/cinder_buck.toml`, prints `signoff/pending`, and prints the model's figures beside the loop benches' (`tools/model_agreement.py`) |
+| `make check` | Runs the unit tests (the measurement code, the model, the layout tables, the tables and curves), draws the core, then runs `signoff run` whole on `signoff/cb_core.toml` and `signoff/cinder_buck.toml`, prints `signoff/pending`, prints the model's figures beside the loop benches' (`tools/model_agreement.py`), and prints the CPU time of each bench and corner from signoff's logs (`tools/cpu_time.py`) |
 
 `make check` fails unless the last line of each sign-off is SIGNOFF PASS or SIGNOFF OPEN and the
 model's comparison found every figure it reads. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -114,7 +114,7 @@ Other targets are run by hand, outside CI.
 
 | Command | What it does |
 |---|---|
-| `make layout` | Writes `build/gds/cb_core.gds` from `layout/cb_core.py` (generated, never committed) |
+| `make layout` | Writes `build/gds/cb_core.gds` from `layout/cb_core.py`, its extraction `build/extracted/cb_core.spice` and the merged `build/extracted/cb_core.merged.spice` (all generated, never committed) |
 | `make crossings` | Runs each block's shortest bench at the crossings of the corners (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
 | `make picture` | Writes `doc/cb_core.png`, the drawn core, with `tools/core_picture.py` |
 | `make table RUN=...` | Writes the table of section 2 from the last `make check` |
@@ -153,12 +153,26 @@ Each block is one subcircuit in `cells/`, with the ports below in this order.
 Every bench includes `benches/board.inc`, the board: the supply feeds VDDP through 50 mohm with
 10 uF and VDDA through 10 ohm with 100 nF, VREF is 0.6 V through 10 kohm, EN has a 10 ns edge
 through 1 kohm, and the inductor (0.1 ohm DCR, 829 ohm across it for the AC loss) and the output
-capacitor (10 mohm ESR) feed a resistive load. The loop benches start in regulation, with VOUT,
-SW, the ripple node and SS preset, settle for 20 us, and then measure over 15 us, which holds at
-least 20 whole periods down to 1.45 MHz.
+capacitor (10 mohm ESR) feed a resistive load.
+
+The loop benches run in two passes, because the output level reaches the comparator's threshold
+only through Cc, Cr and the divider, with a time constant near 11 us. The first pass starts with
+VOUT at 1.2 V, SW and node A at VOUT plus the DCR's drop and SS preset, runs 2.4 us, and takes
+the mean of FB over three whole periods. The second starts with VOUT at that mean over the
+divider's ratio, settles for 4 us and measures over the next 5.5 us, which holds at least 11
+whole periods down to 2 MHz. The efficiency counts the output capacitor's change of stored
+energy over the window as delivered power, and the ripple is the largest peak to peak within one
+period, so that the last 0.1 to 0.3 mV of settling of the DC level shows in neither. Every
+transient keeps a 1 ns largest step and ngspice's default solver (design failures, section 2).
+The deck changes and their figures before and after are in `doc/ci_cost.rst`.
 
 Every bench that holds the core instantiates cb_core, which signoff replaces with the netlist
-extracted from the drawn layout (capacitance only). The internal nets that a bench presets carry
+extracted from the drawn layout (capacitance only). `make layout` writes that netlist with
+`signoff extract` and merges it with `tools/merge_extracted.py` (generated in build/, never
+committed): parallel fingers become one instance, shorted dummies are dropped, and the resistor
+segments and every capacitor are kept as Magic extracted them, which signoff accepts because it
+matches the schematic. The merged core cuts a loop run's cost by about a third (section 2 of
+`doc/ci_cost.rst`). The internal nets that a bench presets carry
 the extracted names (for example `xcore.xdivider_a`), so these benches run on the extracted core
 only.
 
@@ -183,13 +197,15 @@ exceeds 10 ns, in which case it is the largest. The design review and its coveri
 The core (cb_bias, cb_divider and cb_comparator) is drawn by `layout/cb_core.py` with the kit's
 PCells. Devices stand in rows, and each net has one fixed Metal2 track in the channel above its
 row (`layout/rows.py`), so the drawing follows from the tables in the script, with no router. The
+comparator's latch stage and its output conversion stand in one compact row, whose tracks span
+only the devices they join, because the wiring of those nodes set most of the extracted delay. The
 comparator sits farthest from SW, which enters the divider at the core's right edge, and a ptap
 ring on AGND surrounds the core. The matching that the DC error needs is drawn as follows.
 
 | Devices | Arrangement |
 |---|---|
 | Preamplifier pair, 4 + 4 units | common centroid, ABBA over BAAB, with the SS units and their dummies in the same rows and a dummy at each end |
-| Latch PMOS pair, cross-coupled NMOS pair | each ABBA with dummies |
+| Latch PMOS pair, cross-coupled NMOS pair | each ABBA with dummies, in one compact row with the output conversion beside the preamplifier's outputs |
 | Preamplifier loads | interleaved, the shared resistor beside them |
 | Divider, 8 + 8 rhigh units | interleaved in the schematic's order, a dummy at each end |
 | Cr and Cc | cap_cmim arrays beside the divider, their top plates on node A and FB, away from SW |
@@ -211,8 +227,8 @@ frequency, ripple, output level and its systematic DC-error budget, the loss bre
 start-up time, with the hand-over from SS to REF worked out from the measured shift of the
 threshold with SS at REF. The model bench (`model/bench.py`) measures every parameter at the
 corner through the same netlists as the other benches, the core as extracted, prints the
-model's figures under `model_*`, and runs the transistor loop at 30 mA for its own comparison of
-the switching frequency. Comparator noise is an estimate from .noise and is printed as one. The
+model's figures under `model_*`, and runs the transistor loop at 30 mA for 8 us for its own
+comparison of the switching frequency. Comparator noise is an estimate from .noise and is printed as one. The
 planted soft-start fault (a capacitor ten times its size) fails startup_time at every corner, so
 the model is seen to take its slope from the soft-start's own simulation. `doc/datasheet.rst`
 gives the model's tables at each corner and its agreement with the loop benches.
