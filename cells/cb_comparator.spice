@@ -71,6 +71,12 @@ XMPLREF2  latch_ref  pre_ref    latch_tail latch_tail sg13_hv_pmos w=4u    l=0.5
 XMNLDFB   latch_fb   latch_fb   AGND       AGND       sg13_hv_nmos w=2u    l=1u   $ diode, loop gain of the cross pair above one
 XMNLDREF  latch_ref  latch_ref  AGND       AGND       sg13_hv_nmos w=2u    l=1u   $ diode, loop gain of the cross pair above one
 
+* The compact latch row left its nodes at 8 to 10 fF of wiring, and transients of the whole
+* converter then stopped on their timestep at latch flips again, as they had at 5 fF. Gate
+* capacitors bring each node back near the 20 fF that ran clean.
+XMNCLFB   AGND       latch_fb   AGND       AGND       sg13_hv_nmos w=2u    l=1.5u $ about 14 fF above threshold
+XMNCLREF  AGND       latch_ref  AGND       AGND       sg13_hv_nmos w=2u    l=1.5u $ about 14 fF above threshold
+
 * The cross pair runs from its own tail instead of sitting beside the diodes,
 * so the latch has no dead band before it regenerates and flips within a few
 * nanoseconds of its threshold.

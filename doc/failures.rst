@@ -352,6 +352,16 @@ The following failures were met in the loop benches.
        that lag, which shortens the loop delay.
      - tools/merge_extracted.py merges parallel fingers only and keeps the resistor segments as
        drawn (its --merge-resistors option merges them too, and no configuration uses it).
+   * - The first CI run on the redrawn core (commit 17f626a) stopped on its timestep in 7 of its
+       60 converter transients at the default 1 ns step: mismatch sample 1 at 5 mA (7.8 us),
+       the release into 1.2 V at slow, the supply ramp at typical and the 50 mA dip at slow,
+       each with "trouble with node vddp_board".
+     - The compact latch row left the latch nodes at 8.4 and 10.0 fF, below the 20 fF that had
+       cured the same stops at latch flips on the schematic (above). The same supply-ramp case
+       ran through with 12 fF added to each latch node by hand, and also on Magic's netlist of
+       one device a finger, so the margin is small either way.
+     - A gate capacitor of 2u/1.5u (about 14 fF above threshold) on each latch node, drawn in
+       the latch row beside its diode.
    * - A loop run of 3.6 + 11.5 us from an exact preset of the steady state (the state that a
        first pass gave at an instant of its switching, with the level moved to mean FB over the
        ratio) still left VOUT 0.4 to 0.9 mV off, settling with 2.8 and 11 us time constants,

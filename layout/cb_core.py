@@ -341,6 +341,8 @@ def comparator_devices():
         # latch stage
         "XMNLDFB":   nmos(2, 1, "latch_fb", "latch_fb", "AGND"),
         "XMNLDREF":  nmos(2, 1, "latch_ref", "latch_ref", "AGND"),
+        "XMNCLFB":   nmos(2, 1.5, "AGND", "latch_fb", "AGND"),
+        "XMNCLREF":  nmos(2, 1.5, "AGND", "latch_ref", "AGND"),
 
         # output conversion
         "XMNOFB":    nmos(1.5, 1, "mirror", "latch_fb", "AGND"),
@@ -419,7 +421,8 @@ def comparator(drawing):
                   + [ptap("TR11")])
     logic_pmos = ([mos("XMPINV2"), ntap("TR12", "VDDA")]
                   + [mos(name) for name in ("XMPINV1", "XMPNOR1", "XMPNOR2", "XMPHOLD", "XMPMO", "XMPMD")])
-    latch_nmos = ([ptap("TR13")] + [mos(name) for name in ("XMNOFB", "XMNOREF", "XMNLDFB", "XMNLDREF")] + cross
+    latch_nmos = ([ptap("TR13")] + [mos(name) for name in ("XMNOFB", "XMNOREF", "XMNCLFB", "XMNLDFB", "XMNLDREF",
+                                                            "XMNCLREF")] + cross
                   + [ptap("TR14")])
     latch_pmos = latch + [Tap("TR15", "ntap", "latch_tail", 1.0, 2.0)]
     latch_row = logic_nmos + [Gap(TIE_GAP)] + logic_pmos + [Gap(TIE_GAP)] + latch_nmos + [Gap(TIE_GAP)] + latch_pmos

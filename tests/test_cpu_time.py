@@ -41,6 +41,17 @@ def signoff_folder(root, checks, runs=(), faults=()):
     return folder
 
 
+def nested_fault(folder, name, runs):
+    """A fault whose rerun is a sign-off run of its own, with its runs in parallel."""
+    fault = folder / "faults" / name
+    tool(fault, "patch", START, 1)
+    tool(fault, "run", START + 1, max(seconds for _, seconds in runs))
+    (fault / "run").mkdir()
+    (fault / "run" / "report.json").write_text(json.dumps({"checks": {"spec": {"seconds": 1}}}))
+    for run, seconds in runs:
+        tool(fault / "run" / "spec" / "model" / run, "command", START + 2, seconds)
+
+
 class Costs(unittest.TestCase):
 
     def test_known_sums_by_bench_and_corner(self):
@@ -60,6 +71,23 @@ class Costs(unittest.TestCase):
         self.assertEqual(table[("model", "slow")], 150)
         self.assertEqual(table[("fault softstart_cap", "")], 181)
         self.assertNotIn(("spec", ""), table)
+
+    def test_fault_rerun_counts_its_own_runs(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = signoff_folder(root, {"spec": 1, "faults": 200},
+                                    runs=[("eff", "typical_iload_0.03", 60, None)])
+            nested_fault(folder, "softstart_cap", [("typical", 160), ("slow", 170), ("fast", 150)])
+            table = cpu_time.costs(folder)
+        self.assertEqual(table[("fault softstart_cap", "")], 481)
+
+    def test_drc_decks_add_up(self):
+        with tempfile.TemporaryDirectory() as root:
+            folder = signoff_folder(root, {"drc": 100, "spec": 1},
+                                    runs=[("eff", "typical_iload_0.03", 60, None)])
+            tool(folder / "drc", "front", START, 90)
+            tool(folder / "drc", "back", START, 80)
+            table = cpu_time.costs(folder)
+        self.assertEqual(table[("drc", "")], 170)
 
     def test_total_in_minutes(self):
         with tempfile.TemporaryDirectory() as root:

@@ -6,10 +6,10 @@
 every check, with the spec check split by bench and corner and the faults by name. A command
 bench (the model) counts its command, which runs its own simulations one after another.
 
-Each simulation, post-processing step and fault run runs on one thread, so its CPU time is
-its wall time: the modification time of TOOL.log less that of TOOL.log.cmd, which signoff
-writes as the tool starts. The other checks (DRC, LVS, extraction) take their time from
-report.json. A folder, report or log that is missing or cannot be read is an error.
+Each simulation, post-processing step and DRC deck runs on one thread, so its CPU time is its
+wall time: the modification time of TOOL.log less that of TOOL.log.cmd, which signoff writes
+as the tool starts. A fault's rerun is a sign-off run of its own, read the same way. Checks
+that keep no such logs in their folder (LVS, extraction) take their time from report.json. A folder, report or log that is missing or cannot be read is an error.
 """
 
 import argparse
@@ -60,10 +60,14 @@ def costs(folder):
     checks = read_report(folder)
     table = defaultdict(float)
 
-    # checks that run as one tool
+    # checks that run as one tool, or as several at once (DRC's decks), each on one thread
     for name, seconds in checks.items():
-        if name not in ("spec", "faults") and seconds > 0:
-            table[(name, "")] += seconds
+        if name in ("spec", "faults") or seconds <= 0:
+            continue
+        tools = sorted((folder / name).glob("*.log.cmd"))
+        if tools:
+            seconds = sum(tool_seconds(path.parent, path.name[:-len(".log.cmd")]) for path in tools)
+        table[(name, "")] += seconds
 
     # benches, one run a corner, load or sample
     runs = sorted({path.parent for name in ("run", "command")
@@ -84,10 +88,15 @@ def costs(folder):
     if checks.get("faults", 0) > 0 and not faults:
         raise CostError(f"{folder}: the faults check ran, but no fault folder is there")
     for fault in faults:
-        seconds = sum(tool_seconds(fault, tool) for tool in ("patch", "build", "run")
-                      if (fault / f"{tool}.log.cmd").is_file())
         if not (fault / "run.log.cmd").is_file():
             raise CostError(f"{fault}: no run.log.cmd")
+        seconds = sum(tool_seconds(fault, tool) for tool in ("patch", "build")
+                      if (fault / f"{tool}.log.cmd").is_file())
+        # The fault's rerun is a sign-off run of its own, on several cores, in fault/run.
+        if (fault / "run" / "report.json").is_file():
+            seconds += sum(costs(fault / "run").values())
+        else:
+            seconds += tool_seconds(fault, "run")
         table[(f"fault {fault.name}", "")] += seconds
     return dict(table)
 

@@ -47,8 +47,8 @@ The table gives every locked row of the specification with its limit and its fig
 corner. Typical is tt, 3.3 V, 27 C; slow is ss, 3.0 V, -40 C with the wcs passives; fast is ff,
 3.6 V, 125 C with the bcs passives. Each figure is the worst over the row's loads at that corner,
 and dc_error_mismatch is the worst of ten fixed-seed mismatch samples at typical. Every row is
-simulated with the core extracted from its drawn layout (capacitance only), and the soft-start,
-the non-overlap generator and the power switches on the schematic. startup_time and
+simulated with the core extracted from its drawn layout (capacitance only, its parallel fingers
+merged), and the soft-start, the non-overlap generator and the power switches on the schematic. startup_time and
 model_fsw_agreement are the model's rows (section 8): the first is the model's start-up time,
 and the second compares the model's switching frequency with a transistor loop at 30 mA that
 the model bench runs itself. The tables are written by `tools/results_table.py`
