@@ -12,21 +12,23 @@ VSUPPLY  supply  0  PWL(0 {sup_start*vdd} {sup_ramp} {vdd} {dip_at} {vdd} {dip_a
 +                       {dip_at+dip_edge+dip_width} {dip_level} {dip_at+2*dip_edge+dip_width} {vdd})
 
 * power pin, 50 mohm and 10 uF
-* Every capacitor carries 0.5 nH of ESL, as a real MLCC does. Without it the large capacitors
-* can leave ngspice's matrix ill-conditioned at the tiny steps of a comparator edge, and the
-* transient stops on its timestep.
+* Both decoupling capacitors carry 0.5 nH of ESL, as a real MLCC does. Without it the 10 uF
+* leaves ngspice's matrix ill-conditioned at the tiny steps of a comparator edge, and the
+* transient stops on its timestep with trouble at vddp_board.
 RSUPPLYP supply  vddp_board 50m
 CDECAPP  vddp_board decap_esr 10u
-RDECAPP  decap_esr 0 10m
+RDECAPP  decap_esr decap_esl 10m
+LDECAPP  decap_esl 0 0.5n
 VPINP    vddp_board vddp 0
 
 * analog pin, 10 ohm and 100 nF
 RSUPPLYA supply  vdda_board 10
-CDECAPA  vdda_board 0 100n
+CDECAPA  vdda_board decapa_esl 100n
+LDECAPA  decapa_esl 0 0.5n
 VPINA    vdda_board vdda 0
 
 * reference, 0.6 V through 10 kohm
-* ref_kick lifts the reference from 1 to 30 ns, for a loop bench to start the high side.
+* ref_kick lifts the reference from 2 to 30 ns, for a loop bench to start the high side.
 .param ref_kick=0
 VREFSRC  ref_source 0 PWL(0 0.6 1n 0.6 2n {0.6+ref_kick} 30n {0.6+ref_kick} 31n 0.6)
 RREF     ref_source vref 10k

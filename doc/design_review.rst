@@ -251,10 +251,12 @@ findings, after the four that the pulse-skipping plan holds (17 to 20).
      - comparator_delay missed 20 ns at fast on the drawn core (21.05 ns).
      - Medium
      - The latch stage and its output conversion in one compact row beside the preamplifier's
-       outputs (design failures, section 1.2, attempt 4). The bench's largest step is 0.5 ns,
+       outputs (design failures, section 1.2, attempt 4), with a gate capacitor of about 14 fF on
+       each latch node against timestep stops. The bench's largest step is 0.5 ns,
        because 2 ns read the delay up to 0.8 ns short.
      - comparator bench at three corners (comparator_delay, comparator_window)
-     - Held. 14.05 ns typical, 12.60 ns slow, 16.30 ns fast; window 29.6 to 37.5 mV.
+     - Held. 16.43 ns typical, 14.20 ns slow, 19.53 ns fast with the latch nodes' gate
+       capacitors (design failures, section 2); window 29.7 to 37.6 mV.
    * - 23
      - The footers of efficiency.png and losses.png gave the folder of the CI clone that made
        them, and the datasheet's generated tables printed five significant digits.

@@ -162,11 +162,14 @@ extracted netlist unless stated.
        output inverter) redrawn as one compact row beside the preamplifier's outputs, whose
        tracks span only the devices they join, with the ABBA pairs and the centroid kept. The
        extracted capacitance fell as in the table below (signoff extract on the drawings before
-       and after). The delay is now 14.05 ns typical, 12.60 ns slow and 16.30 ns fast at a
+       and after). The delay fell to 14.05 ns typical, 12.60 ns slow and 16.30 ns fast at a
        0.5 ns largest step (13.45, 12.02 and 15.51 ns at the bench's former 2 ns step, which read
-       it up to 0.8 ns short), with the window 33.4, 29.6 and 37.5 mV (comparator bench on the
-       merged extracted core of commit b349c0f, signoff sim at each corner). comparator_delay is
-       met at every corner and has left the pending list. Removing all of the comparator's
+       it up to 0.8 ns short). The latch nodes then needed gate capacitors of about 14 fF each
+       against timestep stops in the converter (section 2), which brought the delay to 16.43 ns
+       typical, 14.20 ns slow and 19.53 ns fast, with the window 33.5, 29.7 and 37.6 mV
+       (comparator bench on the extracted core of commit 216cba3, signoff sim at each corner).
+       comparator_delay is met at every corner, by 0.47 ns at fast, and has left the pending
+       list. Removing all of the comparator's
        extracted wiring from the old drawing gave 9.2 ns at typical, so its wiring had added
        9.4 ns, not 14.
 
@@ -362,6 +365,14 @@ The following failures were met in the loop benches.
        one device a finger, so the margin is small either way.
      - A gate capacitor of 2u/1.5u (about 14 fF above threshold) on each latch node, drawn in
        the latch row beside its diode.
+   * - The second CI run (commit 216cba3) stopped once in 60 transients, in mismatch sample 7 at
+       50 mA, 3.0 us into the second pass, again with trouble at vddp_board.
+     - Not found. The same run went through with the trapezoidal rule, with reltol 5e-5, with a
+       0.5 ns largest step, with gmin 1e-13 or with vntol 1e-6, and stopped with abstol 1e-7.
+       With 0.5 nH of ESL in the decoupling capacitors, which the board of the plan has and
+       board.inc had lost, it went through, but sample 8 stopped at 8.9 us.
+     - The decoupling capacitors carry their 0.5 nH again, and the converter's simulations run
+       with vntol 1 uV in place of 10 uV, which costs no more steps.
    * - A loop run of 3.6 + 11.5 us from an exact preset of the steady state (the state that a
        first pass gave at an instant of its switching, with the level moved to mean FB over the
        ratio) still left VOUT 0.4 to 0.9 mV off, settling with 2.8 and 11 us time constants,

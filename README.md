@@ -141,7 +141,7 @@ Each block is one subcircuit in `cells/`, with the ports below in this order.
 |---|---|---|
 | cb_bias | VDDA AGND EN IBCMP IBSS BIASOK | Beta multiplier on rppd, 5 uA reference, start-up leg, supply monitor, BIASOK |
 | cb_divider | VOUT SW FB AGND | 600 kohm + 600 kohm rhigh divider, Rr (rppd), Cr and Cc (cap_cmim) |
-| cb_comparator | VDDA AGND EN FB REF SS IBCMP CMP | PMOS input pair (4 + 4 units in a common centroid) with SS clamp into rppd loads of 22.6 kohm a side (gain about 3), latch stage with a cross-coupled positive-feedback pair on its own tail, output inverters |
+| cb_comparator | VDDA AGND EN FB REF SS IBCMP CMP | PMOS input pair (4 + 4 units in a common centroid) with SS clamp into rppd loads of 22.6 kohm a side (gain about 3), latch stage with a cross-coupled positive-feedback pair on its own tail and 14 fF gate capacitors on its nodes, output inverters |
 | cb_softstart | VDDA AGND EN BIASOK IBSS FB SS | 52 nA into 11.4 pF (two cap_cmim units), held by a discharge at the start of a hold and through a brown-out, then by following FB |
 | cb_nonoverlap | VDDP PGND EN BIASOK CMP GP GN | NAND latch on the sensed gates, tapered drivers, low-side enable latch |
 | cb_power | VDDP PGND SW GP GN | MP 6 mm at L = 0.5 um, MN 3 mm at L = 0.6 um |
