@@ -12,19 +12,14 @@ VSUPPLY  supply  0  PWL(0 {sup_start*vdd} {sup_ramp} {vdd} {dip_at} {vdd} {dip_a
 +                       {dip_at+dip_edge+dip_width} {dip_level} {dip_at+2*dip_edge+dip_width} {vdd})
 
 * power pin, 50 mohm and 10 uF
-* Both decoupling capacitors carry 0.5 nH of ESL, as a real MLCC does. Without it the 10 uF
-* leaves ngspice's matrix ill-conditioned at the tiny steps of a comparator edge, and the
-* transient stops on its timestep with trouble at vddp_board.
 RSUPPLYP supply  vddp_board 50m
 CDECAPP  vddp_board decap_esr 10u
-RDECAPP  decap_esr decap_esl 10m
-LDECAPP  decap_esl 0 0.5n
+RDECAPP  decap_esr 0 10m
 VPINP    vddp_board vddp 0
 
 * analog pin, 10 ohm and 100 nF
 RSUPPLYA supply  vdda_board 10
-CDECAPA  vdda_board decapa_esl 100n
-LDECAPA  decapa_esl 0 0.5n
+CDECAPA  vdda_board 0 100n
 VPINA    vdda_board vdda 0
 
 * reference, 0.6 V through 10 kohm

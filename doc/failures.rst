@@ -366,13 +366,18 @@ The following failures were met in the loop benches.
      - A gate capacitor of 2u/1.5u (about 14 fF above threshold) on each latch node, drawn in
        the latch row beside its diode.
    * - The second CI run (commit 216cba3) stopped once in 60 transients, in mismatch sample 7 at
-       50 mA, 3.0 us into the second pass, again with trouble at vddp_board.
-     - Not found. The same run went through with the trapezoidal rule, with reltol 5e-5, with a
-       0.5 ns largest step, with gmin 1e-13 or with vntol 1e-6, and stopped with abstol 1e-7.
-       With 0.5 nH of ESL in the decoupling capacitors, which the board of the plan has and
-       board.inc had lost, it went through, but sample 8 stopped at 8.9 us.
-     - The decoupling capacitors carry their 0.5 nH again, and the converter's simulations run
-       with vntol 1 uV in place of 10 uV, which costs no more steps.
+       50 mA, 3.0 us into the second pass, and the third (commit 65515af, with 0.5 nH of ESL in
+       the decoupling capacitors and vntol 1 uV) in three: sample 3 at 5 mA (0.8 us) and the
+       releases into 1.2 V and 0.6 V at slow, each with trouble at vddp_board.
+     - Not found. Once the step has been cut below about 1e-13 s the 10 uF capacitor leaves the
+       matrix too ill-conditioned to recover, so vddp_board is where each stop ends, not where it
+       starts. Sample 7 went through with the trapezoidal rule, reltol 5e-5, a 0.5 ns largest
+       step, gmin 1e-13 or vntol 1e-6, and stopped with abstol 1e-7; sample 3 went through with
+       the trapezoidal rule and on Magic's netlist of one device a finger.
+     - The converter's simulations use the trapezoidal rule. On the same netlists it gave the
+       eff bench at typical and the reg bench at fast, 50 mA, within 0.002 points of DC error,
+       0.01 points of efficiency, 0.15 % of frequency, 0.003 mV of ripple and 0.001 ns of dead
+       time of gear (a hand run of each CI deck of commit 65515af with the method changed).
    * - A loop run of 3.6 + 11.5 us from an exact preset of the steady state (the state that a
        first pass gave at an instant of its switching, with the level moved to mean FB over the
        ratio) still left VOUT 0.4 to 0.9 mV off, settling with 2.8 and 11 us time constants,
