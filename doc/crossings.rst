@@ -544,3 +544,141 @@ contain no part of it.
 
 No overlap was seen at any crossing.
 
+4 Rerun on the redrawn core
+===========================
+
+make crossings was run whole on the circuits of commit 623f9e9 (the redrawn latch row with its
+gate capacitors, the merged core netlist, the two-pass loop deck and the trapezoidal rule), on
+2026-12-24, with other work sharing the machine. The command was the one of section 1. The
+table gives the worst figure of each row at each crossing, both cases where a bench has two
+(bias_startup after EN and after a supply ramp), read from the run's values.csv.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 10 10 10 10 10 10
+
+   * - Row
+     - Limit
+     - slow_hot
+     - fast_low_supply
+     - typical_wcs
+     - typical_bcs
+     - fast_wcs
+     - slow_bcs
+   * - bias_startup
+     - at most 10 us
+     - 38.94
+     - 38.92
+     - 1.517
+     - 1.204
+     - 2.082
+     - 0.5277
+   * - comparator_window
+     - 25 to 50 mV
+     - 33.5
+     - 36.89
+     - 30.88
+     - 36.6
+     - 31.27
+     - 35.09
+   * - comparator_delay
+     - at most 20 ns
+     - 21.04
+     - 19.62
+     - 17.5
+     - 16.13
+     - 20.79
+     - 13.33
+   * - core_midpoint
+     - 1.182 to 1.218 V
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.2
+   * - core_window
+     - 50 to 100 mV
+     - 63.85
+     - 72.09
+     - 58.26
+     - 71.45
+     - 59.42
+     - 68.17
+   * - nonoverlap_dead_rise
+     - 1 to 10 ns
+     - 4.15
+     - 3.692
+     - 2.683
+     - 2.683
+     - 3.027
+     - 2.657
+   * - nonoverlap_dead_fall
+     - 1 to 10 ns
+     - 4.343
+     - 3.766
+     - 2.708
+     - 2.707
+     - 3.146
+     - 2.534
+
+
+The loop bench gave the following at 30 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - eff at 30 mA
+     - slow_hot
+     - fast_low_supply
+     - typical_wcs
+     - typical_bcs
+     - fast_wcs
+     - slow_bcs
+   * - DC error (%)
+     - no figure
+     - 0.103
+     - 0.208
+     - 0.200
+     - 0.277
+     - 0.131
+   * - Efficiency (%)
+     - no figure
+     - 83.26
+     - 82.90
+     - 83.50
+     - 80.34
+     - 85.24
+   * - Frequency (MHz)
+     - no figure
+     - 2.528
+     - 2.250
+     - 2.746
+     - 2.202
+     - 2.791
+   * - Dead time, rise (ns)
+     - no figure
+     - 3.70
+     - 2.68
+     - 2.69
+     - 3.03
+     - 2.66
+   * - Dead time, fall (ns)
+     - no figure
+     - 3.77
+     - 2.71
+     - 2.71
+     - 3.15
+     - 2.55
+
+Three crossings miss, and are listed in signoff/pending.
+
+- bias_startup at slow_hot and fast_low_supply (125 C and 3.0 V): 38.9 us after EN against
+  10 us, while the start after a supply ramp takes 0.44 and 0.08 us. The same bench at the same
+  crossings gave 0.50 and 0.33 us on the merged netlist whose resistor chains were merged too,
+  so the start-up leg is marginal at 125 C and the cause is not settled.
+- comparator_delay at slow_hot (21.04 ns) and fast_wcs (20.79 ns) against 20 ns, with the latch
+  nodes' gate capacitors. It is met at the three sign-off corners (19.53 ns at fast).
+- The loop at slow_hot gave no figure: its first pass did not reach six rising edges of SW in
+  2.4 us, so the second pass had no level to start from.

@@ -135,9 +135,8 @@ figures are in the README and the datasheet. This column was not rewritten with 
        latch stage was doubled once the core was drawn (design failures, section 1.2).
      - comparator bench (comparator_delay, comparator_window), eff at three corners,
        dc_error_mismatch
-     - Partly held. Delay 20.01 ns typical, 17.65 ns slow, 24.81 ns fast against 20 ns
-       (pending after three recorded attempts), window 32.2 to 41.1 mV, efficiency 81.4 to
-       82.7 % at 30 mA.
+     - Held since the latch row was redrawn (finding 22): delay 16.43 ns typical, 14.20 ns
+       slow, 19.53 ns fast; efficiency 81.0 to 84.6 % at 30 mA (CI run of commit 623f9e9).
 
 2 Review of the changed design
 ==============================
@@ -206,10 +205,8 @@ named in section 1 unless the cell names another run.
        in signoff/cinder_buck.toml; the soft-start fault waits for the model's short bench; no
        row lost a corner.
      - the CI time, written in each closing note
-     - Not met. The CI run took 68.7 minutes on 8 cores. Its 29 loop runs on the extracted
-       core took 8 to 10 minutes each (about 270 CPU-minutes, ten mismatch seeds at two loads
-       among them), and the 50 mA dips, whose 100 us windows the slow corner needs, 11 to 22
-       minutes each.
+     - Not met then (68.7 minutes on 8 cores). The CI run of commit 623f9e9 took 33.8 minutes
+       on eight cores and 207.4 CPU-minutes (finding 21).
    * - 16
      - A swapped unit in the common centroid passes LVS, since every terminal keeps its net,
        and no bench sees a gradient.
@@ -246,7 +243,10 @@ findings, after the four that the pulse-skipping plan holds (17 to 20).
        5.5 us window), the core is simulated as a merged extraction and the model's loop runs
        8 us. No row lost a corner, a sample or a case.
      - the CPU-time table that make check prints (tools/cpu_time.py), doc/ci_cost.rst
-     - See doc/ci_cost.rst for the CI run's figures.
+     - Held. The CI run of commit 623f9e9 took 33.8 minutes on eight cores and 207.4
+       CPU-minutes: 29 loop runs 70.5 (the 20 mismatch samples 45.6), 17 startup runs 101.8,
+       the model and its fault 17.1, the comparator 10.7, the rest 7.3 (doc/ci_cost.rst). One of
+       its startup runs stopped on its timestep (signoff/pending).
    * - 22
      - comparator_delay missed 20 ns at fast on the drawn core (21.05 ns).
      - Medium

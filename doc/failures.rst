@@ -378,6 +378,13 @@ The following failures were met in the loop benches.
        eff bench at typical and the reg bench at fast, 50 mA, within 0.002 points of DC error,
        0.01 points of efficiency, 0.15 % of frequency, 0.003 mV of ripple and 0.001 ns of dead
        time of gear (a hand run of each CI deck of commit 65515af with the method changed).
+   * - The fourth CI run (commit 623f9e9), with the trapezoidal rule, stopped once in 60 runs:
+       the 50 mA supply dip at fast, at 86.6 us, among the first pulses after the dip, with
+       trouble at vddp_board.
+     - Not found, as above.
+     - Not fixed. The four rows of that run (supply_dip and its overshoot, restart and hold
+       rows) stand in signoff/pending with the stop as their reason. ngspice is deterministic,
+       so the same commit stops at the same place on every machine.
    * - A loop run of 3.6 + 11.5 us from an exact preset of the steady state (the state that a
        first pass gave at an instant of its switching, with the level moved to mean FB over the
        ratio) still left VOUT 0.4 to 0.9 mV off, settling with 2.8 and 11 us time constants,

@@ -259,6 +259,13 @@ class Inputs(Temporary):
         self.assertEqual(points["fast"], [(5.0, 43.0), (30.0, 79.0), (50.0, 84.0)])
         self.assertEqual(source, SOURCE)
 
+    def test_project_extraction_is_named_extracted(self):
+        cells = self.folder / "cells.spice"
+        cells.write_text("* cb_core, extracted by the project\n* cb_core, extracted by Magic\n* cb_core\n"
+                         "* cb_softstart\n* cb_power\n")
+        self.assertEqual(curves.run_source(self.folder),
+                         "extracted layout (cb_core) and schematic (cb_softstart, cb_power)")
+
     def test_mixed_netlists_fail(self):
         copy = self.folder / "spec"
         shutil.copytree(SIGNOFF, copy)

@@ -137,6 +137,18 @@ class DatasheetTest(unittest.TestCase):
         values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("ripple")))
         self.assertEqual(self.run_tool(), 1)
 
+    def test_missing_row_on_the_pending_list_says_so(self):
+        values = self.spec / "values.csv"
+        values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("ripple")))
+        pending = self.folder / "pending"
+        pending.write_text("# rows\ncinder_buck:spec:ripple   no figure at fast\n")
+        self.assertEqual(datasheet_tables.main([str(self.spec), str(self.spec / "core"), "--run", "run X",
+                                                "--datasheet", str(self.sheet), "--pending", str(pending)]), 0)
+        self.assertIn("     - pending", self.sheet.read_text())
+        pending.write_text("cinder_buck:spec:efficiency   another row\n")
+        self.assertEqual(datasheet_tables.main([str(self.spec), str(self.spec / "core"), "--run", "run X",
+                                                "--datasheet", str(self.sheet), "--pending", str(pending)]), 1)
+
     def test_garbled_inputs_fail(self):
         log = self.spec / "reg" / "slow_iload_0.05" / "post.log"
         log.write_text("efficiency_pct = eighty\n")

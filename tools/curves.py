@@ -203,8 +203,11 @@ def run_source(folder):
         raise CurveError(f"no {path}")
     extracted, schematic = [], []
     for line in path.read_text(errors="replace").splitlines():
-        if match := re.fullmatch(r"\* (cb_\w+)(, extracted by \w+)?", line.strip()):
+        if match := re.fullmatch(r"\* (cb_\w+)(, extracted by [\w ]+)?", line.strip()):
             (extracted if match.group(2) else schematic).append(match.group(1))
+    # The project's own extraction of a cell keeps that cell's name as its first comment.
+    extracted = list(dict.fromkeys(extracted))
+    schematic = [cell for cell in dict.fromkeys(schematic) if cell not in extracted]
     if not extracted and not schematic:
         raise CurveError(f"{path}: no cell is named")
     parts = []

@@ -55,28 +55,28 @@ the model bench runs itself. The tables are written by `tools/results_table.py`
 (`make table RUN=...`) from the run they name, and are not edited by hand. The design review's own rows and their figures are in `doc/design_review.rst`.
 
 <!-- results: begin -->
-Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 3a859b6 on 2026-12-23, with the core (bias, divider, comparator) extracted from its drawn layout and the other blocks on the schematic.
+Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 623f9e9 on 2026-12-24, with the core (bias, divider, comparator) extracted from its drawn layout, its parallel fingers merged, and the other blocks on the schematic.
 
 | Row | Limit | Typical | Slow | Fast | Source | Met |
 |---|---|---|---|---|---|---|
-| regulation_typical | at most 3 % | 0.2401 | not run | not run | transistors, extracted core | yes |
-| regulation | at most 3 % | 0.2401 | 0.158 | 0.3134 | transistors, extracted core | yes |
-| dc_error | at most 3 % | 0.2467 | 0.1619 | 0.325 | transistors, extracted core | yes |
-| dc_error_mismatch | at most 3 % | 0.6558 | not run | not run | transistors, extracted core | yes |
-| ripple | at most 40 mV | 2.15 | 2.344 | 2.181 | transistors, extracted core | yes |
-| efficiency | at least 75 % | 83.23 | 84.59 | 81.07 | transistors, extracted core | yes |
-| dead_time_rise | at least 1 and at most 10 ns | 2.685 | 2.657 | 3.032 | transistors, extracted core | yes |
-| dead_time_fall | at least 1 and at most 10 ns | 2.713 | 2.535 | 3.153 | transistors, extracted core | yes |
-| inrush_peak | at most 300 mA | 149.5 | 148.8 | 242 | transistors, extracted core | yes |
-| startup_time | at most 400 us | 156.6 | 213.8 | 102.2 | model | yes |
-| shutdown_current | at most 5 uA | not run | not run | 0.6567 | transistors, extracted core | yes |
-| quiescent_current | at most 200 uA | 121.8 | not run | not run | transistors, extracted core | yes |
-| model_fsw_agreement | at most 20 % | 2.212 | 2.476 | 2.171 | model | yes |
-| switching_regularity | at most 20 % | 0.05091 | 0.1438 | 0.0175 | transistors, extracted core | yes |
-| bias_startup | at most 10 us | 1.36 | 0.7505 | 1.713 | transistors, extracted core | yes |
-| fsw_range | at least 1.5 and at most 3 MHz | 2.4 | 2.209 | 2.59 | transistors, extracted core | stretch, yes |
-| fsw_range_30ma | at least 1.5 and at most 3 MHz | 2.394 | 2.213 | 2.576 | transistors, extracted core | stretch, yes |
-| efficiency_typical | at least 80 % | 83.23 | not run | not run | transistors, extracted core | stretch, yes |
+| regulation_typical | at most 3 % | 0.2056 | not run | not run | transistors, extracted core | yes |
+| regulation | at most 3 % | 0.2056 | 0.1373 | 0.2606 | transistors, extracted core | yes |
+| dc_error | at most 3 % | 0.2221 | 0.1514 | 0.2778 | transistors, extracted core | yes |
+| dc_error_mismatch | at most 3 % | 1.233 | not run | not run | transistors, extracted core | yes |
+| ripple | at most 40 mV | 1.873 | 1.985 | 1.833 | transistors, extracted core | yes |
+| efficiency | at least 75 % | 83.26 | 84.63 | 80.99 | transistors, extracted core | yes |
+| dead_time_rise | at least 1 and at most 10 ns | 2.686 | 2.658 | 3.033 | transistors, extracted core | yes |
+| dead_time_fall | at least 1 and at most 10 ns | 2.714 | 2.538 | 3.153 | transistors, extracted core | yes |
+| inrush_peak | at most 300 mA | 145.2 | 144.5 | 239.2 | transistors, extracted core | yes |
+| startup_time | at most 400 us | 156.6 | 213.8 | 102.3 | model | yes |
+| shutdown_current | at most 5 uA | not run | not run | 0.6546 | transistors, extracted core | yes |
+| quiescent_current | at most 200 uA | 121.3 | not run | not run | transistors, extracted core | yes |
+| model_fsw_agreement | at most 20 % | 2.171 | 2.165 | 2.188 | model | yes |
+| switching_regularity | at most 20 % | 0.05445 | 0.05299 | 0.04513 | transistors, extracted core | yes |
+| bias_startup | at most 10 us | 1.5 | 0.928 | 1.702 | transistors, extracted core | yes |
+| fsw_range | at least 1.5 and at most 3 MHz | 2.481 | 2.287 | 2.676 | transistors, extracted core | stretch, yes |
+| fsw_range_30ma | at least 1.5 and at most 3 MHz | 2.473 | 2.286 | 2.662 | transistors, extracted core | stretch, yes |
+| efficiency_typical | at least 80 % | 83.26 | not run | not run | transistors, extracted core | stretch, yes |
 <!-- results: end -->
 
 The drawn core alone (`signoff/cb_core.toml`) passes the kit's DRC and LVS, and holds the core
@@ -84,12 +84,12 @@ bench's two rows: the midpoint of its trip points at VOUT within 1.2 V +- 1.5 % 
 between them 50 to 100 mV.
 
 <!-- core: begin -->
-Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 3a859b6 on 2026-12-23, on the core extracted from its drawn layout.
+Figures from the CI run (`bash .ci/run`, which runs `make check`) of commit 623f9e9 on 2026-12-24, on the core extracted from its drawn layout.
 
 | Row | Limit | Typical | Slow | Fast | Source | Met |
 |---|---|---|---|---|---|---|
 | core_midpoint | at least 1.182 and at most 1.218 V | 1.2 | 1.2 | 1.2 | extracted | yes |
-| core_window | at least 50 and at most 100 mV | 64.39 | 55.37 | 73.6 | extracted | yes |
+| core_window | at least 50 and at most 100 mV | 64.38 | 55.34 | 73.57 | extracted | yes |
 <!-- core: end -->
 
 Each block's shortest bench was also run at the crossings of the corners (slow process hot, fast
@@ -163,7 +163,8 @@ divider's ratio, settles for 4 us and measures over the next 5.5 us, which holds
 whole periods down to 2 MHz. The efficiency counts the output capacitor's change of stored
 energy over the window as delivered power, and the ripple is the largest peak to peak within one
 period, so that the last 0.1 to 0.3 mV of settling of the DC level shows in neither. Every
-transient keeps a 1 ns largest step and ngspice's default solver (design failures, section 2).
+transient keeps a 1 ns largest step and ngspice's default solver, and integrates with the
+trapezoidal rule (design failures, section 2).
 The deck changes and their figures before and after are in `doc/ci_cost.rst`.
 
 Every bench that holds the core instantiates cb_core, which signoff replaces with the netlist
