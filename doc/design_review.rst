@@ -223,7 +223,8 @@ named in section 1 unless the cell names another run.
 
 A review of the landing that added the model and the datasheet (commit 699f297) read its
 documents, plots and benches and found the cases below. They are numbered on from the plan's own
-findings, after the four that the pulse-skipping plan holds (17 to 20).
+findings, after the four that the pulse-skipping plan holds (17 to 20). Finding 27 came from a
+later reading of the datasheet against the circuits.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +292,9 @@ findings, after the four that the pulse-skipping plan holds (17 to 20).
      - make crossings was run on the final circuits, and doc/crossings.rst gives every figure.
      - make crossings
      - See doc/crossings.rst.
+   * - 27
+     - EN driven to 1.2 V leaves the converter off, against the datasheet's 0.9 V trip.
+     - Medium
+     - The pin table asks for EN at VDDA and says why.
+     - Datasheet, section 2
+     - Fixed in the datasheet. No circuit change.

@@ -530,3 +530,42 @@ The following failures were met in the model bench.
      - The fit starts 4 us after BIASOK and runs 8 us, and the lag (ss_ramp_delay) is a
        parameter that the start-up time adds.
 
+
+5 Datasheet
+===========
+
+The following statements of the datasheet were found false, or true under fewer conditions than
+they gave. The circuits were not changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The pin table said that EN is read with a trip near 0.9 V. With EN driven to 1.2 V the
+       whole converter at typical and 10 mA (board of the benches, EN through 1 kohm) raised
+       BIASOK and drew its bias current, but SS stayed held at FB, SW gave no pulse in the
+       14 us after EN, and VOUT stayed at 0 V. At 1.8 V it started normally.
+     - Only the skewed receivers in the bias and the comparator trip near 0.9 V. The
+       soft-start's release gate (the NAND of EN and BIASOK in cb_softstart) and the drivers'
+       enable gate (XENABLEN in cb_nonoverlap, on VDDP) are plain gates. In a DC sweep of EN with
+       cb_core, cb_softstart and cb_nonoverlap loaded as cinder_buck wires them, those two
+       changed state at 1.42 V typical, 1.26 V slow and 1.60 V fast (1.21 to 1.65 V over seven
+       corners), the receivers at 0.80 to 0.98 V. Every bench drives EN to the supply, and the
+       0.88 to 0.90 V sweep of section 2 covered the receivers alone. Both runs were made by
+       hand and not kept.
+     - The pin table asks for EN driven to VDDA and says that a 1.2 V logic level leaves the
+       converter off. No trip figure is given, because no bench of the project measures one.
+   * - Section 6.3 and the electrical characteristics gave the pre-charged droop (at most
+       44.8 mV from 1.2 V) with no load. At 50 mA, typical, the droop from 1.2 V was 58.3 mV
+       (startup deck at 50 mA, run by hand and not kept).
+     - The startup bench measures the droop at 10 mA only. A heavier load discharges the
+       output faster while SS catches up with FB.
+     - Both places give the load (10 mA), and section 6.3 says that the droop grows with it.
+   * - The feature list quoted the CI run of commit 3a859b6 (0.66 % worst mismatch sample)
+       while the tables of section 4 came from the CI run of commit 623f9e9 (1.23 %).
+     - The tables were regenerated from the later run and the feature list was not.
+     - Every figure of the feature list is taken from the run that made the tables, and the
+       list names that run.

@@ -50,7 +50,7 @@ ELECTRICAL = (
     ("Bias start-up", "EN, and a supply ramp", "us", "figure", "X", ("row", "bias_startup")),
     ("Peak inductor current, start", "10 mA, 60 us after EN", "mA", "figure", "X", ("row", "inrush_peak")),
     ("Start-up time to 2 %", "10 mA", "us", "figure", "M", ("row", "startup_time")),
-    ("Droop at a pre-charged start", "from 1.2 and 0.6 V", "mV", "figure", "X", ("row", "restart_precharged_droop")),
+    ("Droop at a pre-charged start", "10 mA, from 1.2 and 0.6 V", "mV", "figure", "X", ("row", "restart_precharged_droop")),
     ("Peak current, supply dip", "1.2 V for 20 us, 50 mA", "mA", "figure", "X", ("row", "supply_dip")),
     ("Comparator window at FB", "", "mV", "figure", "X", ("row", "comparator_window")),
     ("Comparator delay", "0.05 and 1 V/us", "ns", "figure", "X", ("row", "comparator_delay")),
